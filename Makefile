@@ -1,0 +1,43 @@
+# stile-clock: build, run and sign off. Every target runs from the project's root.
+#   make            build what the benches load (the sequencer's d_cosim library, through Verilator)
+#   make run        the main job: the whole synthesizer at typical, WORD (default 116508 = 180 MHz)
+#   make test       what CI runs: signoff run on each configuration in signoff/, then the pending list
+#   make check      the sequencer's self-check (P and L sequences of architecture section 2)
+#   make headroom   DC operating point at ss_1v08_m20c, CAP at 0.27 V: each DAC and comparator
+#                   device's margin into saturation
+#   make bench B=NAME [CORNER=...]   one bench at one corner while designing
+SHELL := /bin/bash
+WORD ?= 116508
+CORNER ?= tt_1v20_27c
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= $(shell nproc)
+
+.PHONY: all cosim check run test headroom bench clean
+
+all: cosim
+
+cosim:
+	$(MAKE) -C rtl cosim
+
+check: cosim
+	$(MAKE) -C rtl check
+
+run: cosim
+	signoff sim signoff/stile_clock.toml synth --corner tt_1v20_27c --at word=$(WORD) -j 1 --out build/run
+
+test: cosim
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+headroom:
+	signoff sim signoff/stile_clock.toml headroom --corner ss_1v08_m20c --schematic -j 1 --out build/headroom
+
+bench: cosim
+	signoff sim signoff/stile_clock.toml $(B) --corner $(CORNER) -j 2 --out build/bench_$(B)
+
+clean:
+	rm -rf build

@@ -1,0 +1,319 @@
+* sc_drv: digital driver of stile-clock, transistor level (first cut, typical).
+* Retimes VARI, LASTI, PDBI on CLK rising (three static master-slave flops behind a
+* glitch-free clock gate), latches K5..K0 while VAR is high, makes the group gates
+* S_g = (K_g OR NOT VAR) AND NOT OUTL, S6 = NOT VAR AND NOT OUTL, SB_g = NOT S_g,
+* RST = NOT PDB OR (LAST AND NOT CLK) OR (VAR AND LAST), the reset-dominant OUTL latch
+* (CMP sets, RST or VAR clears) and OUT: a self-timed pulse that rises on OUTL rising and falls
+* a fixed delay later (about 2 ns at tt), independent of RST and CLK.
+* Ports: VDDA VSSA supply; CLK 800 MHz state clock; PDBI, VARI, LASTI, K5..K0 from the
+*   sequencer (one state ahead); CMP from sc_comp; S6..S0, SB6..SB0 to sc_core (steering
+*   pair gates, group g: 2 PMOS w = 2^g x 0.5u, l = 0.13u assumed; X = group 6 as 0.5u);
+*   RST to the sc_core reset switch; PDB to sc_bias, sc_vref, sc_comp; OUT (50 fF).
+* Clock gate: gclk = CLK AND enl, enl = (PDBI OR PDB) latched while CLK is low (TSPC
+*   latch clocked by CLK alone). In power-down no internal node toggles: only gates that
+*   CLK drives directly do.
+* Current (drv_tran, L = 4 at 800 MHz, i.e. 200 MHz out): 255 uA at tt_1v20_27c, over the
+*   150 uA of architecture.md section 4 (the 14 group lines toggle twice a cycle: at VAR and
+*   at OUTL/RST); power-down with CLK running: 0.05 uA at tt, 0.47 uA at ff_1v32_85c.
+
+* --- cells (private to sc_drv) ---
+* inverters: x1 = P 0.6u / N 0.3u (P/N 2:1 for about equal rise and fall)
+.subckt drv_inv1 A Y VDDA VSSA
+XMp Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMn Y A VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+.ends drv_inv1
+.subckt drv_inv2 A Y VDDA VSSA
+XMp Y A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMn Y A VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+.ends drv_inv2
+.subckt drv_inv4 A Y VDDA VSSA
+XMp Y A VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMn Y A VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
+.ends drv_inv4
+* weak feedback inverter for the static latches
+.subckt drv_invw A Y VDDA VSSA
+XMp Y A VDDA VDDA sg13_lv_pmos w=0.3u l=0.26u
+XMn Y A VSSA VSSA sg13_lv_nmos w=0.15u l=0.26u
+.ends drv_invw
+* transmission gate: on when EN high (ENB low)
+.subckt drv_tg A B EN ENB VDDA VSSA
+XMn A EN  B VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMp A ENB B VDDA sg13_lv_pmos w=0.6u l=0.13u
+.ends drv_tg
+.subckt drv_nand2 A B Y VDDA VSSA
+* A is the input next to the output in the NMOS stack
+XMpa Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMpb Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMna Y A x VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMnb x B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+.ends drv_nand2
+.subckt drv_nand3 A B C Y VDDA VSSA
+XMpa Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMpb Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMpc Y C VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMna Y A x VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMnb x B z VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMnc z C VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
+.ends drv_nand3
+.subckt drv_nor2 A B Y VDDA VSSA
+* B is the input next to the output in the PMOS stack
+XMpa x A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMpb Y B x VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMna Y A VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMnb Y B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+.ends drv_nor2
+* positive-edge master-slave flop on C (CB its complement): Q = D, QB = NOT D
+.subckt drv_dff D C CB Q QB VDDA VSSA
+Xi   D  di VDDA VSSA drv_inv1
+Xtm  di m  CB C VDDA VSSA drv_tg
+Xim  m  mb VDDA VSSA drv_inv1
+Xfm  mb mf VDDA VSSA drv_invw
+Xtmf mf m  C CB VDDA VSSA drv_tg
+Xts  mb s  C CB VDDA VSSA drv_tg
+Xis  s  sb VDDA VSSA drv_inv1
+Xfs  sb sf VDDA VSSA drv_invw
+Xtsf sf s  CB C VDDA VSSA drv_tg
+Xq   sb Q  VDDA VSSA drv_inv2
+Xqb  s  QB VDDA VSSA drv_inv2
+.ends drv_dff
+* the VAR flop: drv_dff with its output inverters skewed so that VAR and VARB reach the
+* group lines as fast on VAR falling as on VAR rising (the code step is (T + t_f - t_r)/64)
+.subckt drv_dffv D C CB Q QB VDDA VSSA
+Xi   D  di VDDA VSSA drv_inv1
+Xtm  di m  CB C VDDA VSSA drv_tg
+Xim  m  mb VDDA VSSA drv_inv1
+Xfm  mb mf VDDA VSSA drv_invw
+Xtmf mf m  C CB VDDA VSSA drv_tg
+Xts  mb s  C CB VDDA VSSA drv_tg
+Xis  s  sb VDDA VSSA drv_inv1
+Xfs  sb sf VDDA VSSA drv_invw
+Xtsf sf s  CB C VDDA VSSA drv_tg
+XMqp  Q  sb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMqn  Q  sb VSSA VSSA sg13_lv_nmos w=0.65u l=0.13u
+XMqbp QB s  VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+XMqbn QB s  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+.ends drv_dffv
+* K latch: transparent while G low (GB high), holds while G high; KO = D, KOB = NOT D
+.subckt drv_latk D G GB KO KOB VDDA VSSA
+Xi   D  di VDDA VSSA drv_inv1
+Xt   di n  GB G VDDA VSSA drv_tg
+Xo   n  KO VDDA VSSA drv_inv1
+Xf   KO fb VDDA VSSA drv_invw
+Xtf  fb n  G GB VDDA VSSA drv_tg
+Xob  KO KOB VDDA VSSA drv_inv1
+.ends drv_latk
+
+* group gate for S: Y = NOT(V AND KB OR OL); same cell in every group
+.subckt drv_aoi21 V KB OL Y VDDA VSSA
+XMp1 x  V  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMp2 x  KB VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMp3 Y  OL x    VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMn1 Y  V  z    VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMn2 z  KB VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMn3 Y  OL VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+.ends drv_aoi21
+* group gate for SB: Y = NOT((VB OR K) AND OLB); the dual of drv_aoi21, same sizes
+.subckt drv_oai21 VB K OLB Y VDDA VSSA
+XMp1 Y  VB z    VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMp2 z  K  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMp3 Y  OLB VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMn1 Y  VB x    VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMn2 Y  K  x    VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMn3 x  OLB VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+.ends drv_oai21
+
+
+.subckt sc_drv VDDA VSSA CLK PDBI VARI K5 K4 K3 K2 K1 K0 LASTI CMP S6 S5 S4 S3 S2 S1 S0 SB6 SB5 SB4 SB3 SB2 SB1 SB0 RST PDB OUT
+
+* --- clock gate: en = PDBI OR PDB; enl = en latched while CLK low; gclk = CLK AND enl ---
+Xen1  PDBI PDB enb VDDA VSSA drv_nor2
+Xen2  enb en VDDA VSSA drv_inv1
+* TSPC latch, CLK only: stage 1 a = NOT en while CLK low, stage 2 enl = NOT a while CLK low;
+* while CLK is high neither node can rise, so enl changes only with CLK low
+XMl1p z1  en  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMl1c a   CLK z1   VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMl1n a   en  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMl2p z2  a   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMl2c enl CLK z2   VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMl2n enl a   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+* enl floats while CLK is high: buffered twice so the NAND's coupling does not reach it
+Xgb1  enl  enlb VDDA VSSA drv_inv1
+Xgb2  enlb enlc VDDA VSSA drv_inv1
+* NAND with enlc next to the output: with enlc low its inner node stays at VSSA
+Xgn   enlc CLK gclkb VDDA VSSA drv_nand2
+Xgi   gclkb gclk VDDA VSSA drv_inv2
+
+* --- retiming flops ---
+Xfv   VARI  gclk gclkb var0  varb0  VDDA VSSA drv_dffv
+Xfl   LASTI gclk gclkb last  lastb  VDDA VSSA drv_dff
+Xfp   PDBI  gclk gclkb PDB   pd     VDDA VSSA drv_dff
+* VAR and VARB buffers, equal (drive 7 group gates and 6 K latches each)
+Xbv1  var0  var1  VDDA VSSA drv_inv2
+Xbv2  var1  var   VDDA VSSA drv_inv4
+Xbb1  varb0 varb1 VDDA VSSA drv_inv2
+Xbb2  varb1 varb  VDDA VSSA drv_inv4
+
+* --- K latches, transparent while VAR low ---
+Xk5 K5 var varb k5 kb5 VDDA VSSA drv_latk
+Xk4 K4 var varb k4 kb4 VDDA VSSA drv_latk
+Xk3 K3 var varb k3 kb3 VDDA VSSA drv_latk
+Xk2 K2 var varb k2 kb2 VDDA VSSA drv_latk
+Xk1 K1 var varb k1 kb1 VDDA VSSA drv_latk
+Xk0 K0 var varb k0 kb0 VDDA VSSA drv_latk
+
+* --- OUTL: reset-dominant set/reset latch, n1 = NOT(CMP OR OUTL), OUTL = NOT(n1 OR RST OR VAR) ---
+* VAR holds OUTL clear through the VAR state as well as RST: the comparator is still coming
+* back from the last crossing when RST releases CAP (CMP falls about 0.6 ns after CAP does),
+* and the crossing never falls in the VAR state (architecture section 1 window), so no edge is lost.
+* sized for speed (t_d budget): CMP pull-down 1.2u; OUTL drives only the latch, the edge
+* detector and two buffers; the 14 group gates hang on the buffers; three PMOS in series
+* on the OUTL pull-up at 3.6u each keep the set as fast as the two at 2.4u were
+XMo1a n1x  CMP  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMo1b n1   outl n1x  VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMo1c n1   CMP  VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
+XMo1d n1   outl VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMo2a olx  RST  VDDA VDDA sg13_lv_pmos w=3.6u l=0.13u
+XMo2e olx2 var  olx  VDDA sg13_lv_pmos w=3.6u l=0.13u
+XMo2b outl n1   olx2 VDDA sg13_lv_pmos w=3.6u l=0.13u
+XMo2c outl n1   VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMo2d outl RST  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMo2f outl var  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+Xo3   outl  outlb  VDDA VSSA drv_inv2
+Xo4   outlb outlg  VDDA VSSA drv_inv4
+Xo5   outlb outlbi VDDA VSSA drv_inv1
+Xo6   outlbi outlbg VDDA VSSA drv_inv4
+* --- RST = NOT(PDB AND (LASTB OR CLK) AND (VARB OR LASTB)), PDB next to the output ---
+XMrp1 rst0 PDB   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMrp2 y1   lastb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMrp3 rst0 CLK   y1   VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMrp4 y2   varb  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMrp5 rst0 lastb y2   VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMrn1 rst0 PDB   x1   VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMrn2 x1   lastb x2   VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMrn3 x1   CLK   x2   VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMrn4 x2   varb  VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMrn5 x2   lastb VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
+* buffer to the reset switch gate (sc_core, assumed up to 60 fF)
+Xr1   rst0 rst1 VDDA VSSA drv_inv2
+XMrop RST rst1 VDDA VDDA sg13_lv_pmos w=4.8u l=0.13u
+XMron RST rst1 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u
+
+* --- group gates: S_g = AOI(VAR, KB_g, OUTL) and SB_g = OAI(VARB, K_g, OUTLB), each through
+* two inverters sized for the group: pre-driver q x1, driver m x1 (x1 = P 0.6u / N 0.3u),
+* the driver's S-line PMOS and SB-line NMOS trimmed per group so that t_f - t_r of every
+* line is within 2 ps (drv_tran, tt_1v20_27c);
+* group load 2^g x 0.5u of PMOS gate per line; groups 0, 1 and X padded with a dummy PMOS
+* gate to 4 units so the small groups see the fanout of group 2 ---
+* group 0: load 0.5u per line; pre-driver x1, driver x1
+Xas0 var kb0 outlg sa0 VDDA VSSA drv_aoi21
+XMs0p1 sb0i sa0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMs0n1 sb0i sa0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMs0p2 S0 sb0i VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
+XMs0n2 S0 sb0i VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+Xab0 varb k0 outlbg ba0 VDDA VSSA drv_oai21
+XMb0p1 s0i ba0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb0n1 s0i ba0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMb0p2 SB0 s0i VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb0n2 SB0 s0i VSSA VSSA sg13_lv_nmos w=0.30u l=0.13u
+XMds0 VDDA S0 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+XMdb0 VDDA SB0 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+* group 1: load 1.0u per line; pre-driver x1, driver x1
+Xas1 var kb1 outlg sa1 VDDA VSSA drv_aoi21
+XMs1p1 sb1i sa1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMs1n1 sb1i sa1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMs1p2 S1 sb1i VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
+XMs1n2 S1 sb1i VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+Xab1 varb k1 outlbg ba1 VDDA VSSA drv_oai21
+XMb1p1 s1i ba1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb1n1 s1i ba1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMb1p2 SB1 s1i VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb1n2 SB1 s1i VSSA VSSA sg13_lv_nmos w=0.30u l=0.13u
+XMds1 VDDA S1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMdb1 VDDA SB1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* group 2: load 2.0u per line; pre-driver x1, driver x1
+Xas2 var kb2 outlg sa2 VDDA VSSA drv_aoi21
+XMs2p1 sb2i sa2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMs2n1 sb2i sa2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMs2p2 S2 sb2i VDDA VDDA sg13_lv_pmos w=0.59u l=0.13u
+XMs2n2 S2 sb2i VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+Xab2 varb k2 outlbg ba2 VDDA VSSA drv_oai21
+XMb2p1 s2i ba2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb2n1 s2i ba2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMb2p2 SB2 s2i VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb2n2 SB2 s2i VSSA VSSA sg13_lv_nmos w=0.34u l=0.13u
+* group 3: load 4.0u per line; pre-driver x1, driver x2
+Xas3 var kb3 outlg sa3 VDDA VSSA drv_aoi21
+XMs3p1 sb3i sa3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMs3n1 sb3i sa3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMs3p2 S3 sb3i VDDA VDDA sg13_lv_pmos w=1.08u l=0.13u
+XMs3n2 S3 sb3i VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+Xab3 varb k3 outlbg ba3 VDDA VSSA drv_oai21
+XMb3p1 s3i ba3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb3n1 s3i ba3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMb3p2 SB3 s3i VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMb3n2 SB3 s3i VSSA VSSA sg13_lv_nmos w=0.69u l=0.13u
+* group 4: load 8.0u per line; pre-driver x2, driver x4
+Xas4 var kb4 outlg sa4 VDDA VSSA drv_aoi21
+XMs4p1 sb4i sa4 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMs4n1 sb4i sa4 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMs4p2 S4 sb4i VDDA VDDA sg13_lv_pmos w=2.40u l=0.13u
+XMs4n2 S4 sb4i VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
+Xab4 varb k4 outlbg ba4 VDDA VSSA drv_oai21
+XMb4p1 s4i ba4 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMb4n1 s4i ba4 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMb4p2 SB4 s4i VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMb4n2 SB4 s4i VSSA VSSA sg13_lv_nmos w=1.20u l=0.13u
+* group 5: load 16.0u per line; pre-driver x3, driver x8
+Xas5 var kb5 outlg sa5 VDDA VSSA drv_aoi21
+XMs5p1 sb5i sa5 VDDA VDDA sg13_lv_pmos w=1.8u l=0.13u
+XMs5n1 sb5i sa5 VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMs5p2 S5 sb5i VDDA VDDA sg13_lv_pmos w=5.04u l=0.13u
+XMs5n2 S5 sb5i VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u
+Xab5 varb k5 outlbg ba5 VDDA VSSA drv_oai21
+XMb5p1 s5i ba5 VDDA VDDA sg13_lv_pmos w=1.8u l=0.13u
+XMb5n1 s5i ba5 VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMb5p2 SB5 s5i VDDA VDDA sg13_lv_pmos w=4.8u l=0.13u
+XMb5n2 SB5 s5i VSSA VSSA sg13_lv_nmos w=2.40u l=0.13u
+* group 6: load 0.5u per line; pre-driver x1, driver x1
+Xas6 var VDDA outlg sa6 VDDA VSSA drv_aoi21
+XMs6p1 sb6i sa6 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMs6n1 sb6i sa6 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMs6p2 S6 sb6i VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
+XMs6n2 S6 sb6i VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+Xab6 varb VSSA outlbg ba6 VDDA VSSA drv_oai21
+XMb6p1 s6i ba6 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb6n1 s6i ba6 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMb6p2 SB6 s6i VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMb6n2 SB6 s6i VSSA VSSA sg13_lv_nmos w=0.30u l=0.13u
+XMds6 VDDA S6 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+XMdb6 VDDA SB6 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+
+* --- OUT pulse: set on OUTL rising (edge pulse of about 60 ps), reset a self-timed delay later ---
+* edge pulse: setb low while OUTL is high and its delayed complement still high
+Xe1   outl e1 VDDA VSSA drv_invw
+Xe2   e1   e2 VDDA VSSA drv_invw
+Xe3   e2   e3 VDDA VSSA drv_invw
+* setb = NOT(OUTL AND e3 AND rpb): no set while the reset is active (reset dominant)
+Xes   outl e3 rpb setb VDDA VSSA drv_nand3
+* NAND set/reset latch: p = NOT(setb AND pb), pb = NOT(p AND rpb)
+Xp1   setb pb p  VDDA VSSA drv_nand2
+Xp2   rpb  p  pb VDDA VSSA drv_nand2
+* delay: while p is high, cd charges through a weak PMOS (0.15u/0.5u, gate at VSSA, a few uA)
+* into 20 fF of MIM; while p is low an NMOS empties it at once (re-armed within 0.1 ns)
+XMdc  cd1 pb   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMdw  cd  VSSA cd1  VDDA sg13_lv_pmos w=0.15u l=0.5u
+XMdr  cd  pb   VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XCd   cd  VSSA cap_cmim w=3.65u l=3.65u
+Xd1   cd  db   VDDA VSSA drv_inv1
+* reset of p, active low: rpb = db (done = cd past the threshold, db low). Not reset by
+* PDB: a pulse begun in the last cycle before disable ends whole (no runt); in power-down
+* RST holds OUTL low, so no pulse starts
+Xd2   db  rpn VDDA VSSA drv_inv1
+Xd3   rpn rpb VDDA VSSA drv_inv1
+* OUT buffer: 50 fF
+Xob1  pb  ob1 VDDA VSSA drv_inv2
+Xob2  ob1 ob2 VDDA VSSA drv_inv2
+XMoup OUT ob2 VDDA VDDA sg13_lv_pmos w=4.8u l=0.13u
+XMoun OUT ob2 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u
+
+.ends sc_drv
