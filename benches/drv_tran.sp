@@ -1,5 +1,7 @@
 * drv_tran: sc_drv transient at 800 MHz: start count, six cycles of L = 4 (codes 0, 63, 21,
 * 42, 0, 0; the last with CMP 0.15 ns before RST), then disable and power-down with CLK running.
+* CMP is also held high for 2.5 ns inside the start count: out_edges_start counts OUT's
+* rising edges there (none is right).
 * Prints vardelay_match_ps (max over groups and S/SB of |t_f - t_r|, CLK edge to the line's
 * 50% crossing, K = 0 cycle), var_skew_ps (spread of t_r over groups), out_high_min_ns,
 * out_low_min_ns, edges_per_cycle_max, idrv_ua (VDDA, L = 4: 200 MHz), ipd_ua (VDDA,
@@ -42,7 +44,7 @@ Ck4 K4 0 5f
 Vk5 K5s 0 pwl(0.000n 0 9.900n 0 9.950n {vdd} 19.900n {vdd} 19.950n 0)
 Rk5 K5s K5 1k
 Ck5 K5 0 5f
-Vcmp CMPs 0 pwl(0.0000n 0 13.4945n 0 13.5445n {vdd} 15.7500n {vdd} 15.8000n 0 18.9047n 0 18.9547n {vdd} 20.7500n {vdd} 20.8000n 0 24.3148n 0 24.3648n {vdd} 25.7500n {vdd} 25.8000n 0 29.7250n 0 29.7750n {vdd} 30.7500n {vdd} 30.8000n 0 34.7055n 0 34.7555n {vdd} 35.7500n {vdd} 35.8000n 0 40.2000n 0 40.2500n {vdd} 40.7500n {vdd} 40.8000n 0)
+Vcmp CMPs 0 pwl(0.0000n 0 7.0000n 0 7.0500n {vdd} 9.5000n {vdd} 9.5500n 0 13.4945n 0 13.5445n {vdd} 15.7500n {vdd} 15.8000n 0 18.9047n 0 18.9547n {vdd} 20.7500n {vdd} 20.8000n 0 24.3148n 0 24.3648n {vdd} 25.7500n {vdd} 25.8000n 0 29.7250n 0 29.7750n {vdd} 30.7500n {vdd} 30.8000n 0 34.7055n 0 34.7555n {vdd} 35.7500n {vdd} 35.8000n 0 40.2000n 0 40.2500n {vdd} 40.7500n {vdd} 40.8000n 0)
 Rcmp CMPs CMP 1k
 
 Xdut VDDA 0 CLK PDBI VARI K5 K4 K3 K2 K1 K0 LASTI CMP S6 S5 S4 S3 S2 S1 S0 SB6 SB5 SB4 SB3 SB2 SB1 SB0 RST PDB OUT sc_drv
@@ -381,6 +383,12 @@ end
 let m = pos(dh-0.5)*pos(tt-41.0e-9)
 let nafter = mean(m)*length(m)
 echo "edges_per_cycle_max = $&emax"
+* START (second review, case 3): CMP is held high from 7 to 9.5 ns, inside the start count,
+* as a comparator whose offset favours CAP would do while V_REF and CAP are both near 0 V;
+* OUT must not rise before the first cycle opens at 11 ns
+let m = pos(dh-0.5)*pos(11.0e-9-tt)
+let nstart = mean(m)*length(m)
+echo "out_edges_start = $&nstart"
 echo "OUT rising edges after the last cycle, power-down: $&nafter"
 meas tran iop_a avg i(vdd) from=11.0n to=41.0n
 meas tran ipd_a avg i(vdd) from=48.5n to=58.5n

@@ -35,13 +35,13 @@ Xtop VDDA 0 IREF CLK PDBI VARI K5 K4 K3 K2 K1 K0 LASTI OUT sc_top
 Cout OUT 0 50f
 .save i(vdda) v(out) v(xtop.pdb)
 .tran 5p {tstop}
-* The first 70 ns let any latch that powered up set leave it (the driver's clock gate runs
-* until PDB has taken PDBI's 0); the current is the mean of the last 50 ns.
-.meas tran ivdd_avg avg i(vdda) from=70n to={tstop}
-.meas tran pdb_max max v(xtop.pdb) from=70n to={tstop}
-.meas tran out_max max v(out) from=70n to={tstop}
 .control
 run
+* The first 70 ns let any latch that powered up set leave it (the driver's clock gate runs
+* until PDB has taken PDBI's 0); the current is the mean of the last 50 ns.
+meas tran ivdd_avg avg i(vdda) from=70n to=120n
+meas tran pdb_max max v(xtop.pdb) from=70n to=120n
+meas tran out_max max v(out) from=70n to=120n
 let ipd_ua = -ivdd_avg * 1e6
 echo "ipd_ua = $&ipd_ua"
 echo "pdb_max_v = $&pdb_max"

@@ -3,7 +3,7 @@
 * glitch-free clock gate), latches K5..K0 while VAR is high, makes the group gates
 * S_g = (K_g OR NOT VAR) AND NOT OUTL, S6 = NOT VAR AND NOT OUTL, SB_g = NOT S_g,
 * RST = NOT PDB OR (LAST AND NOT CLK) OR (VAR AND LAST), the reset-dominant OUTL latch
-* (CMP sets, RST or VAR clears) and OUT: a self-timed pulse that rises on OUTL rising and falls
+* (CMP sets; RST, VAR or the VAR flop's master clears) and OUT: a self-timed pulse that rises on OUTL rising and falls
 * a fixed delay later (about 2 ns at tt), independent of RST and CLK.
 * Ports: VDDA VSSA supply; CLK 800 MHz state clock; PDBI, VARI, LASTI, K5..K0 from the
 *   sequencer (one state ahead); CMP from sc_comp; S6..S0, SB6..SB0 to sc_core (steering
@@ -76,9 +76,11 @@ Xtsf sf s  CB C VDDA VSSA drv_tg
 Xq   sb Q  VDDA VSSA drv_inv2
 Xqb  s  QB VDDA VSSA drv_inv2
 .ends drv_dff
-* the VAR flop: drv_dff with its output inverters skewed so that VAR and VARB reach the
-* group lines as fast on VAR falling as on VAR rising (the code step is (T + t_f - t_r)/64)
-.subckt drv_dffv D C CB Q QB VDDA VSSA
+* the VAR flop: drv_dff with its output inverters skewed, and its master's content on MQ.
+* Q falls through a strong NMOS (1.2u) so that VAR's late edges (VARB falling on VAR rising,
+* VAR falling on VAR falling) come at the same delay after CLK: the single trim of the VAR
+* length (var_len, tt_1v20_27c)
+.subckt drv_dffv D C CB Q QB MQ VDDA VSSA
 Xi   D  di VDDA VSSA drv_inv1
 Xtm  di m  CB C VDDA VSSA drv_tg
 Xim  m  mb VDDA VSSA drv_inv1
@@ -89,9 +91,13 @@ Xis  s  sb VDDA VSSA drv_inv1
 Xfs  sb sf VDDA VSSA drv_invw
 Xtsf sf s  CB C VDDA VSSA drv_tg
 XMqp  Q  sb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
-XMqn  Q  sb VSSA VSSA sg13_lv_nmos w=0.65u l=0.13u
+XMqn  Q  sb VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
 XMqbp QB s  VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 XMqbn QB s  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+* MQ: the master's content (the D that the next rising edge passes), buffered off mb by a
+* minimum inverter pair so that the slave's timing hardly sees it
+Xmq1 mb  mqb VDDA VSSA drv_inv1
+Xmq2 mqb MQ  VDDA VSSA drv_inv1
 .ends drv_dffv
 * K latch: transparent while G low (GB high), holds while G high; KO = D, KOB = NOT D
 .subckt drv_latk D G GB KO KOB VDDA VSSA
@@ -144,14 +150,29 @@ Xgn   enlc CLK gclkb VDDA VSSA drv_nand2
 Xgi   gclkb gclk VDDA VSSA drv_inv2
 
 * --- retiming flops ---
-Xfv   VARI  gclk gclkb var0  varb0  VDDA VSSA drv_dffv
+Xfv   VARI  gclk gclkb var0  varb0  varm VDDA VSSA drv_dffv
 Xfl   LASTI gclk gclkb last  lastb  VDDA VSSA drv_dff
 Xfp   PDBI  gclk gclkb PDB   pd     VDDA VSSA drv_dff
-* VAR and VARB buffers, equal (drive 7 group gates and 6 K latches each)
-Xbv1  var0  var1  VDDA VSSA drv_inv2
-Xbv2  var1  var   VDDA VSSA drv_inv4
-Xbb1  varb0 varb1 VDDA VSSA drv_inv2
-Xbb2  varb1 varb  VDDA VSSA drv_inv4
+* VAR and VARB with overlap: VAR = NAND(QB, NOT Q), VARB = NAND(Q, NOT QB), so each rises
+* on the earlier and falls on the later of a flop output and its complement (Q lags QB by
+* the slave's inverter). On VAR rising VAR rises about 40 ps before VARB falls, on VAR
+* falling VARB rises about 40 ps before VAR falls (var_len, tt_1v20_27c): the S/SB line
+* that turns a switch on moves first (make before break), so the pair's common source never
+* loses its current, and the hand-over follows the late edges, VARB falling and VAR falling,
+* matched by the VAR flop's Q NMOS and VAR's NMOS below. NAND x4: 7 group gates, 6 K latches.
+XMnqp nq    var0  VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMnqn nq    var0  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMnbp nqb   varb0 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMnbn nqb   varb0 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMvp1 var   varb0 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMvp2 var   nq    VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+* VAR's NMOS 2.45u against VARB's 2.4u: the trim of VAR falling against VARB falling
+XMvn1 var   varb0 xv    VSSA sg13_lv_nmos w=2.45u l=0.13u
+XMvn2 xv    nq    VSSA  VSSA sg13_lv_nmos w=2.45u l=0.13u
+XMbp1 varb  var0  VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMbp2 varb  nqb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMbn1 varb  var0  xb    VSSA sg13_lv_nmos w=2.4u l=0.13u
+XMbn2 xb    nqb   VSSA  VSSA sg13_lv_nmos w=2.4u l=0.13u
 
 * --- K latches, transparent while VAR low ---
 Xk5 K5 var varb k5 kb5 VDDA VSSA drv_latk
@@ -161,23 +182,30 @@ Xk2 K2 var varb k2 kb2 VDDA VSSA drv_latk
 Xk1 K1 var varb k1 kb1 VDDA VSSA drv_latk
 Xk0 K0 var varb k0 kb0 VDDA VSSA drv_latk
 
-* --- OUTL: reset-dominant set/reset latch, n1 = NOT(CMP OR OUTL), OUTL = NOT(n1 OR RST OR VAR) ---
-* VAR holds OUTL clear through the VAR state as well as RST: the comparator is still coming
-* back from the last crossing when RST releases CAP (CMP falls about 0.6 ns after CAP does),
-* and the crossing never falls in the VAR state (architecture section 1 window), so no edge is lost.
+* --- OUTL: reset-dominant set/reset latch, n1 = NOT(CMP OR OUTL), OUTL = NOT(n1 OR OLR) ---
+* OLR = RST OR VAR OR VARM clears OUTL from the middle of the last state to the end of the
+* VAR state. VARM (the VAR flop's master, high from the clock's fall in the last state) covers
+* the gap between RST falling on the clock edge and VAR rising a clock-to-Q later: CMP is
+* still coming back from the last crossing then (it falls about 0.6 ns after CAP is reset),
+* and the crossing never falls in the VAR state (architecture section 1 window), so no edge is
+* lost. Nothing of OLR is on the set path.
+XMr1a rx1  RST  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMr1b rx2  var  rx1  VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMr1c olrb varm rx2  VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMr1d olrb RST  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMr1e olrb var  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMr1f olrb varm VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+Xolr  olrb olr  VDDA VSSA drv_inv2
 * sized for speed (t_d budget): CMP pull-down 1.2u; OUTL drives only the latch, the edge
-* detector and two buffers; the 14 group gates hang on the buffers; three PMOS in series
-* on the OUTL pull-up at 3.6u each keep the set as fast as the two at 2.4u were
+* detector and two buffers; the 14 group gates hang on the buffers
 XMo1a n1x  CMP  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMo1b n1   outl n1x  VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMo1c n1   CMP  VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
 XMo1d n1   outl VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMo2a olx  RST  VDDA VDDA sg13_lv_pmos w=3.6u l=0.13u
-XMo2e olx2 var  olx  VDDA sg13_lv_pmos w=3.6u l=0.13u
-XMo2b outl n1   olx2 VDDA sg13_lv_pmos w=3.6u l=0.13u
+XMo2a olx  olr  VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMo2b outl n1   olx  VDDA sg13_lv_pmos w=2.4u l=0.13u
 XMo2c outl n1   VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMo2d outl RST  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMo2f outl var  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMo2d outl olr  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 Xo3   outl  outlb  VDDA VSSA drv_inv2
 Xo4   outlb outlg  VDDA VSSA drv_inv4
 Xo5   outlb outlbi VDDA VSSA drv_inv1
