@@ -7,13 +7,16 @@
 * powered down, a start count of 64 states (VARI = LASTI = 1, K = 0), long enough for the
 * unit current to settle within 0.01% (it is a ratio of charges), a lead-in state (VARI = 0,
 * LASTI = 1), then five cycles of L = 4 with K = 0, 63, 0, 63, 0.
-* Window: from 0.4 ns before the cycle's opening CLK edge to 0.8 ns after the VAR state's
-* closing edge (CLK 50% points). Cycles 2, 3, 4 (K = 0, 63, 0): Q63 - (Q0a + Q0b)/2 cancels
-* a linear drift of the unit current; T_off = that / (63 I_u), I_u = all-on current / 64
-* averaged over the CST2 state of cycle 3.
+* Window: from 0.4 ns before the cycle's opening CLK edge to 2.0 ns after the VAR state's
+* closing edge (CLK 50% points): the lines reach the switches 0.6 ns (tt) to 1.1 ns (ss)
+* after the edge and the steering pairs' common sources give their charge back to CAP over
+* about 0.6 ns more, so a window that ends 0.8 ns after the edge misses 20 ps of VAR length
+* at tt. Cycles 2, 3, 4 (K = 0, 63, 0): Q63 - (Q0a + Q0b)/2 cancels a linear drift of the
+* unit current; T_off = that / (63 I_u), I_u = all-on current / 64 averaged over the last
+* state of cycle 3 (every switch settled).
 * Prints var_len_ps = T_off, var_err_ps = T_off - T (T = 1.25 ns), var_err_abs_ps,
-* i_unit_ua, iu_k_ppm (all-on current in CST2 after a K = 63 VAR state against after
-* K = 0: the bias lines' recovery from the switching).
+* i_unit_ua, iu_k_ppm (all-on current in the last state after a K = 63 VAR state against
+* after K = 0: the bias lines' recovery from the switching).
 * Sources: CLK 50 ps edges through 50 Ohm; sequencer outputs 50 ps edges through 1 kOhm and
 * 5 fF; IREF 10 uA with 10 MOhm from its own supply node (as dac_dc and bias_wake).
 * Loads: S/SB lines drive sc_core's steering pairs and sc_top_wires' 6 fF each; sc_drv's RST
@@ -81,9 +84,9 @@ Cout OUT 0 50f
 .save v(VDDA) v(CLK) i(Vcap)
 .control
 * time step at most 2 ps: the charges are compared to 0.1 fC (1 ps of 63 units)
-tran 2p 106.5n 0 2p
-* CLK 50% points: opening and closing edges of the VAR state of cycles 2, 3, 4; CST2 of
-* cycles 2 and 3
+tran 2p 107.5n 0 2p
+* CLK 50% points: opening and closing edges of the VAR state of cycles 2, 3, 4; the last
+* state of cycles 2 and 3
 let vhalf = v(VDDA)[0]/2
 meas tran to2_s when v(CLK)=$&vhalf rise=1 td=94.0n
 meas tran tc2_s when v(CLK)=$&vhalf rise=1 td=95.2n
@@ -91,16 +94,16 @@ meas tran to3_s when v(CLK)=$&vhalf rise=1 td=99.0n
 meas tran tc3_s when v(CLK)=$&vhalf rise=1 td=100.2n
 meas tran to4_s when v(CLK)=$&vhalf rise=1 td=104.0n
 meas tran tc4_s when v(CLK)=$&vhalf rise=1 td=105.2n
-meas tran s2a_s when v(CLK)=$&vhalf rise=1 td=96.5n
-meas tran s2b_s when v(CLK)=$&vhalf rise=1 td=97.7n
-meas tran s3a_s when v(CLK)=$&vhalf rise=1 td=101.5n
-meas tran s3b_s when v(CLK)=$&vhalf rise=1 td=102.7n
+meas tran s2a_s when v(CLK)=$&vhalf rise=1 td=97.7n
+meas tran s2b_s when v(CLK)=$&vhalf rise=1 td=98.9n
+meas tran s3a_s when v(CLK)=$&vhalf rise=1 td=102.7n
+meas tran s3b_s when v(CLK)=$&vhalf rise=1 td=103.9n
 let w2a = to2_s - 0.4e-9
-let w2b = tc2_s + 0.8e-9
+let w2b = tc2_s + 2.0e-9
 let w3a = to3_s - 0.4e-9
-let w3b = tc3_s + 0.8e-9
+let w3b = tc3_s + 2.0e-9
 let w4a = to4_s - 0.4e-9
-let w4b = tc4_s + 0.8e-9
+let w4b = tc4_s + 2.0e-9
 meas tran q0a_c integ i(Vcap) from=$&w2a to=$&w2b
 meas tran q63_c integ i(Vcap) from=$&w3a to=$&w3b
 meas tran q0b_c integ i(Vcap) from=$&w4a to=$&w4b
