@@ -7,22 +7,14 @@
 * a fixed delay later (about 2 ns at tt), independent of RST and CLK.
 * Ports: VDDA VSSA supply; CLK 800 MHz state clock; PDBI, VARI, LASTI, K5..K0 from the
 *   sequencer (one state ahead); CMP from sc_comp; S6..S0, SB6..SB0 to sc_core (steering
-*   pair gates; drv_tran's load per line w = 2^g x 0.5u, l = 0.13u, X as 0.5u; sc_core's is
-*   w = 2^g x 1u, X 1u, plus 6 fF of wire, in var_len);
+*   pair gates, group g: 2 PMOS w = 2^g x 0.5u, l = 0.13u assumed; X = group 6 as 0.5u);
 *   RST to the sc_core reset switch; PDB to sc_bias, sc_vref, sc_comp; OUT (50 fF).
 * Clock gate: gclk = CLK AND enl, enl = (PDBI OR PDB) latched while CLK is low (TSPC
 *   latch clocked by CLK alone). In power-down no internal node toggles: only gates that
 *   CLK drives directly do.
-* Current (drv_tran, L = 4 at 800 MHz, i.e. 200 MHz out): 267 uA at tt_1v20_27c, over the
+* Current (drv_tran, L = 4 at 800 MHz, i.e. 200 MHz out): 255 uA at tt_1v20_27c, over the
 *   150 uA of architecture.md section 4 (the 14 group lines toggle twice a cycle: at VAR and
-*   at OUTL/RST); power-down with CLK running: 0.07 uA at tt, 0.47 uA at ff_1v32_85c
-*   (ff before the VAR/VARB overlap gate, not rerun).
-* VAR length as the DAC sees it (var_len: charge into CAP, K = 0 against K = 63, sc_core's
-*   real steering pairs, w = 2^g x 1u per line, and 6 fF of wire): T + 0.2 ps at tt_1v20_27c
-*   (budget 2 ps). VAR and VARB overlap so that each group's switches make before they
-*   break; the one trim (VAR's NMOS against VARB's, the VAR flop's Q NMOS) was set at tt.
-*   drv_tran's vardelay_match_ps (each line's own t_f - t_r at 50%) now reads that overlap
-*   (about 40 ps on S, 55 ps on SB), not the VAR length.
+*   at OUTL/RST); power-down with CLK running: 0.05 uA at tt, 0.47 uA at ff_1v32_85c.
 
 * --- cells (private to sc_drv) ---
 * inverters: x1 = P 0.6u / N 0.3u (P/N 2:1 for about equal rise and fall)
@@ -99,7 +91,7 @@ Xis  s  sb VDDA VSSA drv_inv1
 Xfs  sb sf VDDA VSSA drv_invw
 Xtsf sf s  CB C VDDA VSSA drv_tg
 XMqp  Q  sb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
-XMqn  Q  sb VSSA VSSA sg13_lv_nmos w=0.65u l=0.13u
+XMqn  Q  sb VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
 XMqbp QB s  VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 XMqbn QB s  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 * MQ: the master's content (the D that the next rising edge passes), buffered off mb by a
@@ -163,13 +155,11 @@ Xfl   LASTI gclk gclkb last  lastb  VDDA VSSA drv_dff
 Xfp   PDBI  gclk gclkb PDB   pd     VDDA VSSA drv_dff
 * VAR and VARB with overlap: VAR = NAND(QB, NOT Q), VARB = NAND(Q, NOT QB), so each rises
 * on the earlier and falls on the later of a flop output and its complement (Q lags QB by
-* the slave's inverter). On VAR rising VAR rises before VARB falls, on VAR falling VARB
-* rises before VAR falls: each S and SB line falls 40 to 60 ps sooner after its clock edge
-* than it rises (drv_tran, tt_1v20_27c), so the line that turns a switch on moves first
-* (make before break) on both VAR edges; the hand-over then follows the late edges, VARB
-* falling and VAR falling, matched by the VAR flop's Q NMOS and VAR's NMOS below.
-* NOT Q, NOT QB: P 2.4u to drive a NAND input fast on the late edge.
-* NANDs x4 (2.4u per device): each drives 7 group gates and 6 K latches.
+* the slave's inverter). On VAR rising VAR rises about 40 ps before VARB falls, on VAR
+* falling VARB rises about 40 ps before VAR falls (var_len, tt_1v20_27c): the S/SB line
+* that turns a switch on moves first (make before break), so the pair's common source never
+* loses its current, and the hand-over follows the late edges, VARB falling and VAR falling,
+* matched by the VAR flop's Q NMOS and VAR's NMOS below. NAND x4: 7 group gates, 6 K latches.
 XMnqp nq    var0  VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 XMnqn nq    var0  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 XMnbp nqb   varb0 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
@@ -177,8 +167,8 @@ XMnbn nqb   varb0 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 XMvp1 var   varb0 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 XMvp2 var   nq    VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 * VAR's NMOS 2.45u against VARB's 2.4u: the trim of VAR falling against VARB falling
-XMvn1 var   varb0 xv    VSSA sg13_lv_nmos w=2.4u l=0.13u
-XMvn2 xv    nq    VSSA  VSSA sg13_lv_nmos w=2.4u l=0.13u
+XMvn1 var   varb0 xv    VSSA sg13_lv_nmos w=2.45u l=0.13u
+XMvn2 xv    nq    VSSA  VSSA sg13_lv_nmos w=2.45u l=0.13u
 XMbp1 varb  var0  VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 XMbp2 varb  nqb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 XMbn1 varb  var0  xb    VSSA sg13_lv_nmos w=2.4u l=0.13u
@@ -238,10 +228,8 @@ XMron RST rst1 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u
 
 * --- group gates: S_g = AOI(VAR, KB_g, OUTL) and SB_g = OAI(VARB, K_g, OUTLB), each through
 * two inverters sized for the group: pre-driver q x1, driver m x1 (x1 = P 0.6u / N 0.3u),
-* the driver's S-line PMOS and SB-line NMOS trimmed per group so that every group's lines
-* keep the same rise/fall balance (set when VAR and VARB had no overlap: t_f - t_r of every
-* line within 2 ps, drv_tran, tt_1v20_27c; with the overlap every S line reads 38 to 43 ps and
-* every SB line 54 to 59 ps);
+* the driver's S-line PMOS and SB-line NMOS trimmed per group so that t_f - t_r of every
+* line is within 2 ps (drv_tran, tt_1v20_27c);
 * group load 2^g x 0.5u of PMOS gate per line; groups 0, 1 and X padded with a dummy PMOS
 * gate to 4 units so the small groups see the fanout of group 2 ---
 * group 0: load 0.5u per line; pre-driver x1, driver x1
