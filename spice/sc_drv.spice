@@ -78,8 +78,9 @@ Xqb  s  QB VDDA VSSA drv_inv2
 .ends drv_dff
 * the VAR flop: drv_dff with its output inverters skewed, and its master's content on MQ.
 * Q falls through a strong NMOS (1.2u) so that VAR's late edges (VARB falling on VAR rising,
-* VAR falling on VAR falling) come at the same delay after CLK: the single trim of the VAR
-* length (var_len, tt_1v20_27c)
+* VAR falling on VAR falling) come near the same delay after CLK: the trim of the VAR length,
+* set with var_len's first window; with the corrected window var_len reads T - 20.4 ps at
+* tt_1v20_27c and T - 7.7 ps at ff_1v32_85c (notes/drv-var-length-gain.md)
 .subckt drv_dffv D C CB Q QB MQ VDDA VSSA
 Xi   D  di VDDA VSSA drv_inv1
 Xtm  di m  CB C VDDA VSSA drv_tg
@@ -156,7 +157,7 @@ Xfp   PDBI  gclk gclkb PDB   pd     VDDA VSSA drv_dff
 * VAR and VARB with overlap: VAR = NAND(QB, NOT Q), VARB = NAND(Q, NOT QB), so each rises
 * on the earlier and falls on the later of a flop output and its complement (Q lags QB by
 * the slave's inverter). On VAR rising VAR rises about 40 ps before VARB falls, on VAR
-* falling VARB rises about 40 ps before VAR falls (var_len, tt_1v20_27c): the S/SB line
+* falling VARB rises about 40 ps before VAR falls (drv_tran, tt_1v20_27c): the S/SB line
 * that turns a switch on moves first (make before break), so the pair's common source never
 * loses its current, and the hand-over follows the late edges, VARB falling and VAR falling,
 * matched by the VAR flop's Q NMOS and VAR's NMOS below. NAND x4: 7 group gates, 6 K latches.

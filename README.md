@@ -120,6 +120,11 @@ Changes from the plan (architecture sections 1 to 3), each taken for a reason wr
 - OUTL is cleared from the middle of the last state to the end of the VAR state (RST, VAR and
   the VAR flop's master), because the comparator is still recovering when RST releases CAP
   (notes/drv-outl-early-set.md).
+- VAR and VARB overlap (each made by a NAND of a flop output and its complement), so every
+  steering pair makes before it breaks on both VAR edges (notes/drv-var-length-gain.md).
+
+Known open at typical: the code step is about 4.5% long (notes/synth-code-step-gain.md); the
+24-cycle rows still hold at typical, with 127 ppm of margin at word 172032.
 
 ### Current by block
 
@@ -152,6 +157,7 @@ as well.
 | comp_delay | benches/comp_delay.sp | td_ns, td_code_change_ps, icomp_ua |
 | drv_tran | benches/drv_tran.sp | vardelay_match_ps, out_high_min_ns, out_low_min_ns, out_edges_start, edges_per_cycle_max, idrv_ua, ipd_ua |
 | bias_wake | benches/bias_wake.sp | vbp_settle_ns, vref_settle_ns, vref_v, block currents |
+| var_len | benches/var_len.sp | var_len_ps, var_err_ps: the VAR state's length as the DAC's charge sees it |
 | headroom | benches/headroom.sp + headroom_post.py (`make headroom`) | each DAC and comparator device's margin into saturation, sat_margin_min_mv |
 
 synth: the clock comes from a 50 Ohm source with 50 ps edges, IREF from a 10 uA Norton

@@ -9,8 +9,9 @@ carries only the phase difference between its two end edges: fout_err_ppm 166 / 
 (86016 / 172032 / 116508), limit 500; at 172032 that leaves 127 ppm of margin.
 
 **Cause (not yet traced).** var_len, which takes the DAC's charge over a K = 0 and a K = 63
-cycle with CAP held at 0.10 V and no comparator, now gives the VAR length within 0.2 ps of T,
-so the rest comes from what var_len leaves out: the comparator and V_REF. The likeliest is
+cycle with CAP held at 0.10 V and no comparator, gives the committed driver's VAR length as
+T - 20.4 ps at tt (notes/drv-var-length-gain.md): that makes the step shorter, not longer,
+so the long step comes from what var_len leaves out: the comparator and V_REF. The likeliest is
 the comparator's kickback into V_REF (notes/comp-vref-kickback.md: 12 to 25 mV at each
 crossing, decaying with sc_vref's 3.6 ns time constant), which leaves a residue at the next
 crossing that depends on the last period; the input pair was widened from 8u to 12u for
