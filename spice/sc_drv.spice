@@ -190,6 +190,8 @@ Xk0 K0 var varb k0 kb0 VDDA VSSA drv_latk
 * still coming back from the last crossing then (it falls about 0.6 ns after CAP is reset),
 * and the crossing never falls in the VAR state (architecture section 1 window), so no edge is
 * lost. Nothing of OLR is on the set path.
+* OLR's NOR3: x1 with the three series PMOS at 1.2u (4 x the NMOS); off the set path, so no
+* speed is asked of it beyond clearing OUTL within the half state of RST
 XMr1a rx1  RST  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMr1b rx2  var  rx1  VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMr1c olrb varm rx2  VDDA sg13_lv_pmos w=1.2u l=0.13u
