@@ -5,10 +5,12 @@
 * Ports: VDDA VSSA supply; INP, INN analog inputs; VBN NMOS bias line from sc_bias
 *   (10 uA per w=2u l=1u copy); PDB enable, active high (low: tail and output stage off,
 *   CMP low); CMP output, high when INP > INN, sets the OUTL latch in sc_drv.
-* Current (comp_delay, tt_1v20_27c): 183 uA mean over a cycle: 20 uA bias, 80 uA tail,
-*   output branches 1.5 x the diode currents (architecture.md section 4: <= 200 uA).
-* Delay (comp_delay, tt_1v20_27c): 0.55 ns to CMP, 0.65 ns to OUTL: over the 0.40 ns budget
-*   (notes/comp-delay-first-stage.md).
+* Current (comp_delay, tt_1v20_27c, with the 12u pair and tail): 193.8 uA mean over a cycle:
+*   20 uA bias, 80 uA tail, output branches 1.5 x the diode currents (architecture.md
+*   section 4: <= 200 uA).
+* Delay (comp_delay, tt_1v20_27c, 12u pair): 0.676 ns to OUTL; with the earlier 8u pair
+*   0.55 ns to CMP and 0.65 ns to OUTL at tt, 0.78 ns to OUTL at ss_1v08_m20c: over the
+*   0.40 ns budget (notes/comp-delay-first-stage.md, signoff/pending t_d_budget).
 .subckt sc_comp VDDA VSSA INP INN VBN PDB CMP
 
 * bias: two copies of the sc_bias VBN device (10 uA each) into the PMOS diode vbpc

@@ -7,14 +7,16 @@
 * a fixed delay later (about 2 ns at tt), independent of RST and CLK.
 * Ports: VDDA VSSA supply; CLK 800 MHz state clock; PDBI, VARI, LASTI, K5..K0 from the
 *   sequencer (one state ahead); CMP from sc_comp; S6..S0, SB6..SB0 to sc_core (steering
-*   pair gates, group g: 2 PMOS w = 2^g x 0.5u, l = 0.13u assumed; X = group 6 as 0.5u);
+*   pair gates: drv_tran assumes w = 2^g x 0.5u, l = 0.13u a line, X as 0.5u; sc_core's
+*   real load is w = 2^g x 1u a line, X 1u, plus 6 fF of wire, as var_len and synth see it);
 *   RST to the sc_core reset switch; PDB to sc_bias, sc_vref, sc_comp; OUT (50 fF).
 * Clock gate: gclk = CLK AND enl, enl = (PDBI OR PDB) latched while CLK is low (TSPC
 *   latch clocked by CLK alone). In power-down no internal node toggles: only gates that
 *   CLK drives directly do.
-* Current (drv_tran, L = 4 at 800 MHz, i.e. 200 MHz out): 255 uA at tt_1v20_27c, over the
-*   150 uA of architecture.md section 4 (the 14 group lines toggle twice a cycle: at VAR and
-*   at OUTL/RST); power-down with CLK running: 0.05 uA at tt, 0.47 uA at ff_1v32_85c.
+* Current (drv_tran, L = 4 at 800 MHz, i.e. 200 MHz out; CI run): 266.7 uA at tt_1v20_27c,
+*   231.1 at ss_1v08_m20c, 315.8 at ff_1v32_85c, over the 150 uA of architecture.md section 4
+*   (the 14 group lines toggle twice a cycle: at VAR and at OUTL/RST); power-down with CLK
+*   running: 0.067 uA at tt, 0.50 uA at ff_1v32_85c.
 
 * --- cells (private to sc_drv) ---
 * inverters: x1 = P 0.6u / N 0.3u (P/N 2:1 for about equal rise and fall)
