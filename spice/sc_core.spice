@@ -135,7 +135,7 @@ XSD6 DUMP S6 csc6 csc6 sg13_lv_pmos w=1u l=0.13u m=1
 * top plate (PLUS) is CAP
 XCAP CAP VSSA cap_cmim w=24.44u l=24.44u
 
-* --- reset switch: NMOS, CAP to VSSA while RST is high;
-* R_on 80 Ohm at ss_1v08_m20c, 67 Ohm at tt (dac_dc ron_ohm; budget 110 Ohm at slow)
-XRST CAP RST VSSA VSSA sg13_lv_nmos w=10u l=0.13u ng=5
+* reset switch: w doubled so that a reset begun as late as the crossing still settles cap
+* within 0.1 lsb before the next var state (tau near 40 ps at slow against 80 ps at w = 10u)
+XRST CAP RST VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=10
 .ends sc_core
