@@ -1,7 +1,6 @@
-* bias_wake: wake-up of sc_bias + sc_vref (sc_core as VBP/VBPC load, CAP held by RST)
-* PDB rises at 5 ns (50 ps edge, through 1 kOhm); prints vbp_settle_ns (VBP within 2 mV
-* of final), vref_settle_ns (VREF within 0.5% of final), vref_v, and the static VDDA
-* currents: ivdda_ua (all three blocks), ibias_ua, ivref_ua, icore_ua.
+bias_wake: wake-up of sc_bias and sc_vref with sc_core as their load, and the iref pin's compliance
+* pdb rises at 5 ns through 1 kohm; vbp within 2 mv and vref within 0.5% of final, static
+* vdda currents per block, and the iref pin's distance below vdda (iref_margin_v)
 Vdda VDDA 0 {vdd}
 * one 0 V sense source per block's supply
 Vdb VDDA vdd_b 0
@@ -11,6 +10,7 @@ Vdc VDDA vdd_c 0
 Vsupi nsupi 0 {vdd}
 Iref nsupi IREF 10u
 Rref nsupi IREF 10meg
+Cref_pin IREF 0 0.5p
 * enable from the driver: real edge through 1 kOhm
 Vpdb pdb_src 0 pwl(0 0 5n 0 5.05n {vdd})
 Rpdb pdb_src PDB 1k
@@ -37,7 +37,7 @@ Rsb2 SB6 SB3 1
 Rsb3 SB6 SB2 1
 Rsb4 SB6 SB1 1
 Rsb5 SB6 SB0 1
-.save v(VDDA) v(VBP) v(VREF) v(PDB) i(Vdda) i(Vdb) i(Vdv) i(Vdc)
+.save v(VDDA) v(VBP) v(VREF) v(PDB) v(IREF) i(Vdda) i(Vdb) i(Vdv) i(Vdc)
 .tran 10p 105n 0 20p
 .control
 run
@@ -45,6 +45,8 @@ let half = v(vdda)[0]/2
 meas tran tpdb_s when v(pdb) = $&half rise=1
 meas tran vbp_fin_v avg v(vbp) from=95n to=105n
 meas tran vref_fin_v avg v(vref) from=95n to=105n
+meas tran iref_fin_v avg v(iref) from=95n to=105n
+meas tran iref_pd_v avg v(iref) from=3n to=5n
 meas tran ib_a avg i(vdb) from=95n to=105n
 meas tran iv_a avg i(vdv) from=95n to=105n
 meas tran ic_a avg i(vdc) from=95n to=105n
@@ -58,6 +60,8 @@ let ibias_ua = ib_a*1e6
 let ivref_ua = iv_a*1e6
 let icore_ua = ic_a*1e6
 let ivdda_ua = (ib_a + iv_a + ic_a)*1e6
+let iref_margin_v = v(vdda)[0] - iref_fin_v
+let iref_pd_margin_v = v(vdda)[0] - iref_pd_v
 if vref_v < 0.1
   echo "error: VREF did not come up"
   quit 1
@@ -66,6 +70,6 @@ if vbp_settle_ns < 0
   echo "error: VBP did not move"
   quit 1
 end
-print vbp_settle_ns vref_settle_ns vref_v ivdda_ua ibias_ua ivref_ua icore_ua
+print vbp_settle_ns vref_settle_ns vref_v ivdda_ua ibias_ua ivref_ua icore_ua iref_margin_v iref_pd_margin_v
 .endc
 .end
