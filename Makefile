@@ -24,7 +24,10 @@ check: cosim
 	$(MAKE) -C rtl check
 
 run: cosim
-	signoff sim signoff/stile_clock.toml synth --corner tt_1v20_27c --at word=$(WORD) -j 1 --out build/run
+	mkdir -p build
+	signoff sim signoff/stile_clock.toml synth --corner tt_1v20_27c --at word=$(WORD) -j 1 --out build/run \
+	  2>&1 | tee build/run.log
+	python3 benches/run_verdict.py build/run.log $(WORD)
 
 test: cosim
 	@status=0; for config in $(CONFIGS); do \
