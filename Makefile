@@ -13,7 +13,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim check run test headroom bench clean
+.PHONY: all cosim check run test headroom bench clean layout layout-png
 
 all: cosim
 
@@ -38,6 +38,12 @@ headroom:
 
 bench: cosim
 	signoff sim signoff/stile_clock.toml $(B) --corner $(CORNER) -j 2 --out build/bench_$(B)
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sc_core.tcl
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sc_core_png.py
 
 clean:
 	rm -rf build
