@@ -66,6 +66,14 @@ proc stub {x y1 y2} {
     rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
 
+# n-well tie of a steering pair, strapped up to its common-source bus
+proc welltap {x ys yc} {
+    rect nsd [expr {$x - 0.25}] [expr {$ys - 0.5}] [expr {$x + 0.25}] [expr {$ys + 0.3}]
+    rect nsc [expr {$x - 0.15}] [expr {$ys - 0.4}] [expr {$x + 0.15}] [expr {$ys + 0.2}]
+    via via1 $x [expr {$ys - 0.1}]
+    stub $x [expr {$ys - 0.1}] [expr {$yc - 0.75}]
+}
+
 load sc_core -silent
 box 0 0 0 0
 snap internal
@@ -88,7 +96,7 @@ set xright [expr {($ncol - 1) * $px}]
 set ytop [expr {($nrow - 1) * $py}]
 set xcoll [expr {$xright + 2.5}]
 foreach g {0 1 2 3 4 5 6} { set collx($g) [expr {$xcoll + [lsearch $order $g] * 0.8}] }
-set ycoll_top 0
+set yc -8.7
 
 for {set r 0} {$r < $nrow} {incr r} {
     set y0 [expr {$r * $py}]
@@ -97,10 +105,11 @@ for {set r 0} {$r < $nrow} {incr r} {
     set row {}
     if {$r >= 1 && $r <= 8} {
         set row [lindex $plan [expr {8 - $r}]]
-        rect metal1 1.15 [expr {$y0 + 0.295}] [expr {8 * $px + 0.48}] [expr {$y0 + 0.455}]
-        via via1 1.3 [expr {$y0 + 0.45}]
-        via via2 1.3 [expr {$y0 + 0.45}]
-        rect metal3 -2.4 [expr {$y0 + 0.3}] 1.45 [expr {$y0 + 0.6}]
+        rect metal1 1.05 [expr {$y0 + 0.295}] [expr {8 * $px + 0.48}] [expr {$y0 + 0.455}]
+        via via1 1.2 [expr {$y0 + 0.35}]
+        via via2 1.2 [expr {$y0 + 0.35}]
+        rect metal2 1.0 [expr {$y0 + 0.16}] 1.4 [expr {$y0 + 0.54}]
+        rect metal3 -2.4 [expr {$y0 + 0.2}] 1.35 [expr {$y0 + 0.5}]
     }
     set groups [lsort -unique [split $row ""]]
     for {set c 0} {$c < $ncol} {incr c} {
@@ -108,10 +117,11 @@ for {set r 0} {$r < $nrow} {incr r} {
         put sc_unit $x $y0
         set xd [expr {$x - 0.69}]
         if {$row eq "" || $c == 0 || $c == $ncol - 1} {
-            # dummy: drain and gate to vdda, a shorted device
+            # dummy: gate and drain tied to its source on metal1, a shorted device
             stub $xd [expr {$y0 - 0.315}] [expr {$y0 + 1.15}]
-            via via1 $x [expr {$y0 + 0.45}]
-            stub $x [expr {$y0 + 0.45}] [expr {$y0 + 1.15}]
+            rect metal1 [expr {$x - 0.84}] [expr {$y0 + 0.295}] [expr {$x + 0.84}] [expr {$y0 + 0.455}]
+            rect metal1 [expr {$x - 0.84}] [expr {$y0 + 0.085}] [expr {$x - 0.54}] [expr {$y0 + 0.455}]
+            rect metal1 [expr {$x + 0.54}] [expr {$y0 + 0.085}] [expr {$x + 0.84}] [expr {$y0 + 0.455}]
             continue
         }
         set g [string index $row [expr {$c - 1}]]
@@ -130,8 +140,8 @@ for {set r 0} {$r < $nrow} {incr r} {
 }
 
 # spines: VBP on metal3 and vdda on metal2 at the left edge, the groups' collectors on metal4 at the right
-rect metal3 -2.4 [expr {$py + 0.3}] -2.0 [expr {8 * $py + 0.6}]
-rect metal2 -3.4 -1.65 -2.9 [expr {$ytop + 1.9}]
+rect metal3 -2.4 [expr {$py + 0.2}] -2.0 [expr {8 * $py + 0.5}]
+rect metal2 -3.4 [expr {$yc + 1.35}] -2.9 [expr {$ytop + 1.9}]
 
 # n-well and its vdda taps below and above the array
 rect nwell -1.8 -2.2 [expr {$xright + 1.8}] [expr {$ytop + 2.5}]
@@ -139,12 +149,11 @@ foreach yt [list -1.5 [expr {$ytop + 1.75}]] {
     rect nsd -1.3 [expr {$yt - 0.25}] [expr {$xright + 1.3}] [expr {$yt + 0.25}]
     rect nsc -1.2 [expr {$yt - 0.15}] [expr {$xright + 1.2}] [expr {$yt + 0.15}]
     rect metal2 -3.4 [expr {$yt - 0.15}] [expr {$xright + 0.9}] [expr {$yt + 0.15}]
-    for {set c 0} {$c < $ncol} {incr c} { via via1 [expr {$c * $px + 1.2}] $yt }
+    for {set c 0} {$c < $ncol - 1} {incr c} { via via1 [expr {$c * $px + 1.2}] $yt }
 }
 
 # cascodes in a row below the array, each group's steering pair in its own n-well below its cascode
 # metal3 jogs carry each collector to its group's cascode source
-set yc -7.7
 set ys [expr {$yc - 3.8}]
 set x0 -3.0
 foreach g $order {
@@ -153,11 +162,11 @@ foreach g $order {
     set yj [expr {-2.6 - $idx * 0.6}]
     set capx [expr {$x0 + 1.8}]
     set capstrips [strips [expr {$capx + $m * 0.255}] $m 0.13]
-    set dumpx [expr {[lindex $capstrips end] + 1.4}]
+    set dumpx [expr {[lindex $capstrips end] + 2.0}]
     set dumpstrips [strips [expr {$dumpx + $m * 0.255}] $m 0.13]
     set xm [expr {([lindex $capstrips 0] + [lindex $dumpstrips end]) / 2.0}]
     set cascstrips [strips $xm $m 0.13]
-    set wellright [expr {[lindex $dumpstrips end] + 0.75}]
+    set wellright [expr {[lindex $dumpstrips end] + 1.7}]
 
     # cascode: sources up to the src bus, drains down to the common-source bus
     put [device sg13_lv_pmos w 0.5 l 0.13 nf $m m 1] $xm $yc
@@ -173,7 +182,7 @@ foreach g $order {
     rect metal3 [expr {min($xs, $collx($g)) - 0.15}] [expr {$yj - 0.15}] [expr {max($xs, $collx($g)) + 0.15}] [expr {$yj + 0.15}]
     via via3 $collx($g) $yj
     rect metal4 [expr {$collx($g) - 0.15}] [expr {$yj - 0.15}] [expr {$collx($g) + 0.15}] [expr {$colltop($g) + 0.15}]
-    rect metal2 [expr {$x0 + 0.45}] [expr {$yc - 1.05}] [expr {[lindex $dumpstrips end] + 0.1}] [expr {$yc - 0.75}]
+    rect metal2 [expr {$x0 + 0.45}] [expr {$yc - 1.05}] [expr {[lindex $dumpstrips end] + 1.15}] [expr {$yc - 0.75}]
 
     # steering pair: CAP side gate SB, DUMP side gate S, sources on the common-source bus
     put [device sg13_lv_pmos w 1.0 l 0.13 nf $m m 1] [expr {$capx + $m * 0.255}] $ys
@@ -189,16 +198,15 @@ foreach g $order {
         set ytrunk [expr {$side eq "cap" ? $ys - 2.05 : $ys - 2.65}]
         rect metal2 [expr {[lindex $sx 1] - 0.15}] $ybus [expr {[lindex $sx end-[expr {$m % 2 == 0}]] + 0.15}] [expr {$ys - 1.3}]
         via via2 [lindex $sx 1] $ytrunk
-        rect metal1 [expr {[lindex $sx 0] + 0.125}] [expr {$ys + 0.545}] [expr {[lindex $sx end] - 0.125}] [expr {$ys + 0.705}]
+        rect metal1 [expr {[lindex $sx 0] - 0.175}] [expr {$ys + 0.545}] [expr {[lindex $sx end] + 0.175}] [expr {$ys + 0.705}]
     }
     set gateline($g) [list [expr {[lindex $capstrips 0] + 0.255}] [expr {[lindex $dumpstrips 0] + 0.255}]]
 
-    # the pair's own n-well, tied to its common source
+    # the pair's own n-well, tied to its common source at both ends and between the two sides
     rect nwell $x0 [expr {$ys - 1.2}] $wellright [expr {$ys + 1.0}]
-    rect nsd [expr {$x0 + 0.35}] [expr {$ys - 0.5}] [expr {$x0 + 0.85}] [expr {$ys + 0.3}]
-    rect nsc [expr {$x0 + 0.45}] [expr {$ys - 0.4}] [expr {$x0 + 0.75}] [expr {$ys + 0.2}]
-    via via1 [expr {$x0 + 0.6}] [expr {$ys - 0.1}]
-    stub [expr {$x0 + 0.6}] [expr {$ys - 0.1}] [expr {$yc - 0.75}]
+    welltap [expr {$x0 + 0.6}] $ys $yc
+    welltap [expr {[lindex $capstrips end] + 1.0}] $ys $yc
+    welltap [expr {[lindex $dumpstrips end] + 1.0}] $ys $yc
 
     set blockx($g) [list $x0 $capx]
     set x0 [expr {$wellright + 2.0}]
@@ -207,7 +215,12 @@ set xend [expr {$x0 - 2.0}]
 
 # VBPC line, vdda well over the cascodes, CAP and DUMP trunks
 rect metal1 -3.0 [expr {$yc + 0.295}] $xend [expr {$yc + 0.455}]
-rect nwell -3.5 [expr {$yc - 0.9}] [expr {$xend + 0.5}] -2.2
+rect nwell -3.8 [expr {$yc - 0.9}] [expr {$xend + 0.5}] -2.2
+
+# vdda tie above the cascodes, fed from the spine
+rect nsd -3.3 [expr {$yc + 1.25}] $xend [expr {$yc + 1.75}]
+rect nsc -3.2 [expr {$yc + 1.35}] [expr {$xend - 0.1}] [expr {$yc + 1.65}]
+via via1 -3.15 [expr {$yc + 1.5}]
 rect metal3 -3.0 [expr {$ys - 2.2}] $xend [expr {$ys - 1.9}]
 rect metal3 -3.0 [expr {$ys - 2.8}] $xend [expr {$ys - 2.5}]
 
