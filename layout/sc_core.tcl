@@ -194,8 +194,8 @@ foreach g $order {
             if {$i % 2 == 0} { stub $x [expr {$ys + 0.375}] [expr {$yc - 1.05}] } else { stub $x [expr {$ys - 0.565}] [expr {$ys - 1.3}] }
             incr i
         }
-        set ybus [expr {$side eq "cap" ? $ys - 2.25 : $ys - 2.85}]
-        set ytrunk [expr {$side eq "cap" ? $ys - 2.05 : $ys - 2.65}]
+        set ybus [expr {$side eq "cap" ? $ys - 2.25 : $ys - 4.25}]
+        set ytrunk [expr {$side eq "cap" ? $ys - 2.05 : $ys - 4.05}]
         rect metal2 [expr {[lindex $sx 1] - 0.15}] $ybus [expr {[lindex $sx end-[expr {$m % 2 == 0}]] + 0.15}] [expr {$ys - 1.3}]
         via via2 [lindex $sx 1] $ytrunk
         rect metal1 [expr {[lindex $sx 0] - 0.175}] [expr {$ys + 0.545}] [expr {[lindex $sx end] + 0.175}] [expr {$ys + 0.705}]
@@ -213,7 +213,7 @@ foreach g $order {
 }
 set xend [expr {$x0 - 2.0}]
 
-# VBPC line, vdda well over the cascodes, CAP and DUMP trunks
+# VBPC line, vdda well over the cascodes; CAP and DUMP trunks 2 um apart, to keep their coupling off CAP
 rect metal1 -3.0 [expr {$yc + 0.295}] $xend [expr {$yc + 0.455}]
 rect nwell -3.8 [expr {$yc - 0.9}] [expr {$xend + 0.5}] -2.2
 
@@ -222,7 +222,7 @@ rect nsd -3.3 [expr {$yc + 1.25}] $xend [expr {$yc + 1.75}]
 rect nsc -3.2 [expr {$yc + 1.35}] [expr {$xend - 0.1}] [expr {$yc + 1.65}]
 via via1 -3.15 [expr {$yc + 1.5}]
 rect metal3 -3.0 [expr {$ys - 2.2}] $xend [expr {$ys - 1.9}]
-rect metal3 -3.0 [expr {$ys - 2.8}] $xend [expr {$ys - 2.5}]
+rect metal3 -3.0 [expr {$ys - 4.2}] $xend [expr {$ys - 3.9}]
 
 # larger metal around a lone via of a stack, for the minimum-area rules
 proc pad {layer x y h} {
@@ -231,7 +231,7 @@ proc pad {layer x y h} {
 
 # reset switch under group 5's CAP-side drains: its drains rise into that bus, its sources fall to vssa
 set xr [expr {[lindex $blockx(5) 1] + 3.0}]
-set yr [expr {$ys - 4.5}]
+set yr [expr {$ys - 5.6}]
 put [device sg13_lv_nmos w 2.0 l 0.13 nf 10 m 1] $xr $yr
 set rststrips [strips $xr 10 0.13]
 set i 0
@@ -243,15 +243,16 @@ rect metal1 [expr {[lindex $rststrips 0] + 0.125}] [expr {$yr + 1.045}] [expr {[
 
 # substrate tie to vssa below the switch
 set xl [expr {$xr - 3.0}]
-set xcap [expr {$xr + 16.82}]
-set ycap [expr {$ys - 3.85 - 12.82}]
-set xtab [expr {$xcap - 12.82 - 1.0}]
+set xtab [expr {$xr + 4.5}]
 rect psd $xl [expr {$yr - 2.7}] [expr {$xr + 3.0}] [expr {$yr - 2.2}]
 rect psc [expr {$xl + 0.1}] [expr {$yr - 2.6}] [expr {$xr + 2.9}] [expr {$yr - 2.3}]
 rect metal2 $xl [expr {$yr - 2.6}] [expr {$xtab + 0.3}] [expr {$yr - 1.5}]
 for {set x [expr {$xl + 0.5}]} {$x < $xr + 2.8} {set x [expr {$x + 1.0}]} { via via1 $x [expr {$yr - 2.45}] }
 
-# integrating capacitor, top plate up through a via stack from the CAP trunk, bottom plate down to vssa
+# integrating capacitor right of the collectors, top plate up through a via stack from the CAP trunk,
+# bottom plate down to vssa on metal5
+set xcap [expr {$collx(6) + 1.5 + 12.82}]
+set ycap [expr {-1.5 + 12.82}]
 box 0 0 0 0
 magic::gencell sg13g2::cap_cmim tmpcap w 24.44 l 24.44
 select cell tmpcap
@@ -264,9 +265,10 @@ pad metal4 $xcap $yt 0.25
 via via4 $xcap $yt
 pad metal5 $xcap $yt 0.4
 rect via5 [expr {$xcap - 0.31}] [expr {$yt - 0.31}] [expr {$xcap + 0.31}] [expr {$yt + 0.31}]
-rect metal6 [expr {$xcap - 0.9}] [expr {$ycap + 11.0}] [expr {$xcap + 0.9}] [expr {$yt + 0.9}]
+rect metal6 [expr {$xcap - 0.9}] [expr {$yt - 0.9}] [expr {$xcap + 0.9}] [expr {$ycap - 11.0}]
 set yb [expr {$yr - 2.05}]
-rect metal5 $xtab [expr {$yb - 0.4}] [expr {$xcap - 12.0}] [expr {$yb + 0.4}]
+rect metal5 $xtab [expr {$yb - 0.4}] [expr {$xcap - 11.82}] [expr {$yb + 0.4}]
+rect metal5 [expr {$xcap - 12.82}] [expr {$yb - 0.4}] [expr {$xcap - 11.82}] [expr {$ycap - 12.3}]
 via via2 $xtab $yb
 pad metal3 $xtab $yb 0.25
 via via3 $xtab $yb
@@ -283,7 +285,7 @@ foreach g {6 5 4 3 2 1 0} { pin S$g metal1 [lindex $gateline($g) 1] [expr {$ys +
 foreach g {6 5 4 3 2 1 0} { pin SB$g metal1 [lindex $gateline($g) 0] [expr {$ys + 0.625}] }
 pin RST metal1 [expr {[lindex $rststrips 0] + 0.255}] [expr {$yr + 1.125}]
 pin CAP metal3 -2.8 [expr {$ys - 2.05}]
-pin DUMP metal3 -2.8 [expr {$ys - 2.65}]
+pin DUMP metal3 -2.8 [expr {$ys - 4.05}]
 
 select top cell
 gds write $out/sc_core.gds

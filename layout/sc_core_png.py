@@ -8,7 +8,9 @@ view.load_layout("build/layout/sc_core.gds", True)
 view.load_layer_props(os.path.join(tech, "sg13g2.lyp"))
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 view.max_hier()
-view.zoom_fit()
-view.save_image_with_options("doc/sc_core_layout.png", 1000, 780, 0, 0, 0, pya.DBox(), False)
+box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+width = 1000
+view.save_image_with_options("doc/sc_core_layout.png", width, int(width * box.height() / box.width()), 0, 0, 0, box, False)
+
