@@ -184,7 +184,8 @@ foreach g $order {
     rect metal4 [expr {$collx($g) - 0.15}] [expr {$yj - 0.15}] [expr {$collx($g) + 0.15}] [expr {$colltop($g) + 0.15}]
     rect metal2 [expr {$x0 + 0.45}] [expr {$yc - 1.05}] [expr {[lindex $dumpstrips end] + 1.15}] [expr {$yc - 0.75}]
 
-    # steering pair: CAP side gate SB, DUMP side gate S, sources on the common-source bus
+    # steering pair: CAP side gate SB, DUMP side gate S, sources on the common-source bus;
+    # each gate line comes down on metal2 to a pin at the core's lower edge
     put [device sg13_lv_pmos w 1.0 l 0.13 nf $m m 1] [expr {$capx + $m * 0.255}] $ys
     put [device sg13_lv_pmos w 1.0 l 0.13 nf $m m 1] [expr {$dumpx + $m * 0.255}] $ys
     foreach side {cap dump} {
@@ -198,9 +199,12 @@ foreach g $order {
         set ytrunk [expr {$side eq "cap" ? $ys - 2.05 : $ys - 4.05}]
         rect metal2 [expr {[lindex $sx 1] - 0.15}] $ybus [expr {[lindex $sx end-[expr {$m % 2 == 0}]] + 0.15}] [expr {$ys - 1.3}]
         via via2 [lindex $sx 1] $ytrunk
-        rect metal1 [expr {[lindex $sx 0] - 0.175}] [expr {$ys + 0.545}] [expr {[lindex $sx end] + 0.175}] [expr {$ys + 0.705}]
+        rect metal1 [expr {[lindex $sx 0] - 0.65}] [expr {$ys + 0.545}] [expr {[lindex $sx end] + 0.175}] [expr {$ys + 0.705}]
+        set xpin [expr {[lindex $sx 0] - 0.5}]
+        via via1 $xpin [expr {$ys + 0.625}]
+        stub $xpin [expr {$ys + 0.625}] [expr {$ys - 8.3}]
+        set gateline($g,$side) $xpin
     }
-    set gateline($g) [list [expr {[lindex $capstrips 0] + 0.255}] [expr {[lindex $dumpstrips 0] + 0.255}]]
 
     # the pair's own n-well, tied to its common source at both ends and between the two sides
     rect nwell $x0 [expr {$ys - 1.2}] $wellright [expr {$ys + 1.0}]
@@ -229,8 +233,9 @@ proc pad {layer x y h} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# reset switch under group 5's CAP-side drains: its drains rise into that bus, its sources fall to vssa
-set xr [expr {[lindex $blockx(5) 1] + 3.0}]
+# reset switch under group 5's CAP-side drains: its drains rise into that bus, its sources fall to vssa,
+# its gate comes down to a pin at the lower edge
+set xr [expr {[lindex $blockx(5) 1] + 4.0}]
 set yr [expr {$ys - 5.6}]
 put [device sg13_lv_nmos w 2.0 l 0.13 nf 10 m 1] $xr $yr
 set rststrips [strips $xr 10 0.13]
@@ -239,10 +244,12 @@ foreach x $rststrips {
     if {$i % 2 == 1} { stub $x [expr {$yr + 0.875}] [expr {$ys - 1.9}] } else { stub $x [expr {$yr - 1.065}] [expr {$yr - 1.5}] }
     incr i
 }
-rect metal1 [expr {[lindex $rststrips 0] + 0.125}] [expr {$yr + 1.045}] [expr {[lindex $rststrips end] - 0.125}] [expr {$yr + 1.205}]
+rect metal1 [expr {$xr - 3.35}] [expr {$yr + 1.045}] [expr {[lindex $rststrips end] - 0.125}] [expr {$yr + 1.205}]
+via via1 [expr {$xr - 3.2}] [expr {$yr + 1.125}]
+stub [expr {$xr - 3.2}] [expr {$yr + 1.125}] [expr {$yr - 2.7}]
 
 # substrate tie to vssa below the switch
-set xl [expr {$xr - 3.0}]
+set xl [expr {$xr - 2.75}]
 set xtab [expr {$xr + 4.5}]
 rect psd $xl [expr {$yr - 2.7}] [expr {$xr + 3.0}] [expr {$yr - 2.2}]
 rect psc [expr {$xl + 0.1}] [expr {$yr - 2.6}] [expr {$xr + 2.9}] [expr {$yr - 2.3}]
@@ -281,9 +288,9 @@ pin VDDA metal2 -3.15 $y1
 pin VSSA metal2 [expr {$xl + 0.2}] [expr {$yr - 2.0}]
 pin VBP metal3 -2.2 [expr {8 * $py + 0.45}]
 pin VBPC metal1 -2.8 [expr {$yc + 0.375}]
-foreach g {6 5 4 3 2 1 0} { pin S$g metal1 [lindex $gateline($g) 1] [expr {$ys + 0.625}] }
-foreach g {6 5 4 3 2 1 0} { pin SB$g metal1 [lindex $gateline($g) 0] [expr {$ys + 0.625}] }
-pin RST metal1 [expr {[lindex $rststrips 0] + 0.255}] [expr {$yr + 1.125}]
+foreach g {6 5 4 3 2 1 0} { pin S$g metal2 $gateline($g,dump) [expr {$ys - 8.1}] }
+foreach g {6 5 4 3 2 1 0} { pin SB$g metal2 $gateline($g,cap) [expr {$ys - 8.1}] }
+pin RST metal2 [expr {$xr - 3.2}] [expr {$yr - 2.5}]
 pin CAP metal3 -2.8 [expr {$ys - 2.05}]
 pin DUMP metal3 -2.8 [expr {$ys - 4.05}]
 
