@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sc_core.tcl
-# writes build/layout/sc_core.gds; coordinates in um, device origins as the kit's generator draws them
+# run by make layout; writes build/layout/sc_core.gds, coordinates in um from the generator's device origins
 
 set out build/layout
 file mkdir $out
@@ -31,6 +30,11 @@ proc via {type x y} {
     set above [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $type]
     rect $below [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect $above [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# larger metal around a lone via of a stack, for the minimum-area rules
+proc pad {layer x y h} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 proc pin {name layer x y} {
@@ -75,8 +79,6 @@ proc welltap {x ys yc} {
 }
 
 load sc_core -silent
-box 0 0 0 0
-snap internal
 
 # unit cell: one source, drawn once and stepped over the array; its source stub reaches the row's vdda rail
 load sc_unit -silent
@@ -85,9 +87,10 @@ put $unitdev 0 0
 stub 0.69 -0.315 1.15
 load sc_core
 
-# array: 8 x 8 units in a ring of dummies, pitch 2.4 um across and py down the rows
-# each row's drains drop onto metal3 tracks below it, one track per group in the row
-set tracks 4
+# array: 8 x 8 units in a ring of dummies; each row's drains drop onto metal3 tracks below it,
+# one track per group in the row, 0.6 um apart
+set tracks [tcl::mathfunc::max {*}[lmap row $plan {llength [lsort -unique [split $row ""]]}]]
+# 1.68 um of diffusion and 0.72 um between units
 set px 2.4
 set py [expr {2.35 + ($tracks - 1) * 0.6}]
 set ncol 10
@@ -220,18 +223,13 @@ set xend [expr {$x0 - 2.0}]
 # VBPC line, vdda well over the cascodes; CAP and DUMP trunks 2 um apart, to keep their coupling off CAP
 rect metal1 -3.0 [expr {$yc + 0.295}] $xend [expr {$yc + 0.455}]
 rect nwell -3.8 [expr {$yc - 0.9}] [expr {$xend + 0.5}] -2.2
+rect metal3 -3.0 [expr {$ys - 2.2}] $xend [expr {$ys - 1.9}]
+rect metal3 -3.0 [expr {$ys - 4.2}] $xend [expr {$ys - 3.9}]
 
 # vdda tie above the cascodes, fed from the spine
 rect nsd -3.3 [expr {$yc + 1.25}] $xend [expr {$yc + 1.75}]
 rect nsc -3.2 [expr {$yc + 1.35}] [expr {$xend - 0.1}] [expr {$yc + 1.65}]
 via via1 -3.15 [expr {$yc + 1.5}]
-rect metal3 -3.0 [expr {$ys - 2.2}] $xend [expr {$ys - 1.9}]
-rect metal3 -3.0 [expr {$ys - 4.2}] $xend [expr {$ys - 3.9}]
-
-# larger metal around a lone via of a stack, for the minimum-area rules
-proc pad {layer x y h} {
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
 
 # reset switch under group 5's CAP-side drains: its drains rise into that bus, its sources fall to vssa,
 # its gate comes down to a pin at the lower edge
