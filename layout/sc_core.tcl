@@ -280,6 +280,20 @@ via via3 $xtab $yb
 pad metal4 $xtab $yb 0.25
 via via4 $xtab $yb
 
+# substrate ring to vssa around the core, strapped to the vssa bus below the reset switch
+set rl -5.6
+set rr [expr {$xend + 2.3}]
+set rb [expr {$yr - 4.5}]
+set rt [expr {$ytop + 4.3}]
+foreach {layer e} {psd 0 psc 0.15} {
+    rect $layer [expr {$rl + $e}] [expr {$rb + $e}] [expr {$rr - $e}] [expr {$rb + 0.6 - $e}]
+    rect $layer [expr {$rl + $e}] [expr {$rt - 0.6 + $e}] [expr {$rr - $e}] [expr {$rt - $e}]
+    rect $layer [expr {$rl + $e}] [expr {$rb + $e}] [expr {$rl + 0.6 - $e}] [expr {$rt - $e}]
+    rect $layer [expr {$rr - 0.6 + $e}] [expr {$rb + $e}] [expr {$rr - $e}] [expr {$rt - $e}]
+}
+via via1 [expr {$xr + 1.5}] [expr {$rb + 0.3}]
+stub [expr {$xr + 1.5}] [expr {$rb + 0.3}] [expr {$yr - 2.6}]
+
 # ports, in the order of the schematic
 set y1 [expr {$ytop + 1.0}]
 pin VDDA metal2 -3.15 $y1
