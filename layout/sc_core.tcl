@@ -16,6 +16,7 @@ set plan {
     54535453
 }
 set units {1 2 4 8 16 32 1}
+# groups' cascodes and steering pairs, left to right
 set order {5 4 3 2 1 0 6}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -99,6 +100,7 @@ set xright [expr {($ncol - 1) * $px}]
 set ytop [expr {($nrow - 1) * $py}]
 set xcoll [expr {$xright + 2.5}]
 foreach g {0 1 2 3 4 5 6} { set collx($g) [expr {$xcoll + [lsearch $order $g] * 0.8}] }
+# cascode row just below the seven metal3 jogs
 set yc -8.7
 
 for {set r 0} {$r < $nrow} {incr r} {
@@ -157,6 +159,7 @@ foreach yt [list -1.5 [expr {$ytop + 1.75}]] {
 
 # cascodes in a row below the array, each group's steering pair in its own n-well below its cascode
 # metal3 jogs carry each collector to its group's cascode source
+# 1.9 um of p-well between the vdda well and the steering wells (NW.b1, 1.8 um)
 set ys [expr {$yc - 3.8}]
 set x0 -3.0
 foreach g $order {
