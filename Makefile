@@ -1,5 +1,6 @@
 # stile-clock: build, run and sign off. Every target runs from the project's root.
-#   make            build what the benches load (the sequencer's d_cosim library, through Verilator)
+#   make            build what the benches load: the sequencer's d_cosim library (Verilator) and
+#                   the drawn core's GDS (make layout; make layout-png redraws doc/sc_core_layout.png)
 #   make run        the main job: the whole synthesizer at typical, WORD (default 116508 = 180 MHz)
 #   make test       what CI runs: signoff run on each configuration in signoff/, then the pending list
 #   make check      the sequencer's self-check (P and L sequences of architecture section 2)
@@ -15,7 +16,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all cosim check run test headroom bench clean layout layout-png
 
-all: cosim
+all: cosim layout
 
 cosim:
 	$(MAKE) -C rtl cosim

@@ -1,8 +1,6 @@
-* dac_dc: DAC per-code DC current into CAP held at 0.13 V (sc_core biased by sc_bias)
-* IREF = 10 uA from a source with 10 MOhm in parallel, from its own supply node; RST low,
-* DUMP on VSSA, S/SB static. Prints i_unit_ua, i_allon_ua, allon_units, inl_lsb
-* (against zero to the all-on 64-unit current over 64 steps), dnl_lsb, i_change_pct
-* (all-on current, CAP 0 V to 0.3 V), ron_ohm (reset switch at CAP = 10 mV).
+dac_dc: per-code dc current of the dac core into cap held at 0.13 v, biased by sc_bias
+* sc_bias is included as its schematic, for the core's own configuration lists sc_core alone
+.include ../spice/sc_bias.spice
 Vdda VDDA 0 {vdd}
 Vssa VSSA 0 0
 * off-chip reference: its own supply node, 10 uA with a 10 MOhm source impedance
@@ -37,7 +35,7 @@ op
 let vh = v(vdda)
 set vhi = $&vh
 destroy $curplot
-* --- all-on: codes 63 + X (64 units)
+* all-on: codes 63 + X (64 units)
 foreach g 0 1 2 3 4 5 6
   alter vs$g dc = $vhi
   alter vsb$g dc = 0
@@ -57,7 +55,7 @@ op
 let i = i(vcap)
 set iall = $&i
 destroy $curplot
-* --- reset switch R_on: switch current at CAP = 10 mV, RST low against RST high
+* reset switch r_on: switch current at CAP = 10 mV, RST low against RST high
 alter vcap dc = 0.01
 op
 let i = i(vcap)
@@ -70,7 +68,7 @@ set irh = $&i
 destroy $curplot
 alter vrst dc = 0
 alter vcap dc = 0.13
-* --- codes 0..63: binary groups, X on DUMP
+* codes 0..63: binary groups, X on DUMP
 alter vs6 dc = 0
 alter vsb6 dc = $vhi
 set maxinl = 0
