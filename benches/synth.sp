@@ -1,27 +1,26 @@
-synth: whole stile-clock synthesizer on transistors, sequencer in Verilator through d_cosim; word {word}; EN, then 50 output cycles
-* The sequencer is held in logic reset for its first 15 ns while the IP is powered down; EN
-* rises at 17 ns (asynchronous, between clock edges) and every figure counts from EN's edge.
-* Post script benches/synth_post.py reads synth.dat and prints the figures.
+synth: whole stile-clock synthesizer on transistors, sequencer in verilator through d_cosim, word {word}, en then 50 output cycles
+* the sequencer is held in logic reset for 15 ns while the ip is off; en rises at 17 ns,
+* between clock edges, and every figure counts from en's edge (benches/synth_post.py)
 .include ../spice/sc_top.spice
 .param word=116508
 .param m_ratio={4 + word/262144}
 .param t_en=17n
-* EN, two synchroniser flops, 24 START states and a lead-in, then 52 cycles
+* en, two synchroniser flops, 24 start states and a lead-in, then 52 cycles
 .param tstop={t_en + 28*1.25n + 52*m_ratio*1.25n}
 
 Vdda VDDA 0 {vdd}
-* Off-chip 10 uA reference (not VDDA current): a Norton source on a supply of its own.
+* off-chip 10 ua reference, a norton source on a supply of its own
 Vrefsup refsup 0 {vdd}
 Iref refsup IREF 10u
 Rref_out refsup IREF 10meg
 Cref_pin IREF 0 0.5p
-* 800 MHz state clock: 50 ps edges through 50 Ohm, rising at 0.3125 ns + n*1.25 ns.
+* 800 mhz state clock, 50 ps edges through 50 ohm
 Vclk clk_src 0 PULSE(0 {vdd} 0.3125n 50p 50p 575p 1.25n)
 Rclk clk_src CLK 50
-* Logic reset and enable pins of the sequencer, 50 ps edges.
+* logic reset and enable pins
 Vrstn rstn_a 0 PWL(0 0 15n 0 15.05n {vddd})
 Ven en_a 0 PWL(0 0 {t_en} 0 {t_en+50p} {vddd})
-* The frequency word, one static level a bit.
+* frequency word, one static level a bit
 Vw17 w17_a 0 {vddd*(floor(word/131072) - 2*floor(word/262144))}
 Vw16 w16_a 0 {vddd*(floor(word/65536) - 2*floor(word/131072))}
 Vw15 w15_a 0 {vddd*(floor(word/32768) - 2*floor(word/65536))}
@@ -41,9 +40,8 @@ Vw2 w2_a 0 {vddd*(floor(word/4) - 2*floor(word/8))}
 Vw1 w1_a 0 {vddd*(floor(word/2) - 2*floor(word/4))}
 Vw0 w0_a 0 {vddd*(word - 2*floor(word/2))}
 
-* Sequencer: rtl/stile_seq.sv in Verilator (build/cosim, made by `make`). Input vector
-* {clk, rst_n, en, w[17:0]}, output vector {pdbi, vari, lasti, k[5:0]}. Every XSPICE delay is
-* set: 1 ps to logic, 100 ps from the clock edge to the outputs (a flop's clock-to-Q).
+* sequencer, built by make into build/cosim; every xspice delay is set (the default is
+* 1 ns): 1 ps into the logic, 100 ps clock to output as a flop's
 Ain [CLK rstn_a en_a w17_a w16_a w15_a w14_a w13_a w12_a w11_a w10_a w9_a w8_a w7_a w6_a w5_a
 + w4_a w3_a w2_a w1_a w0_a] [clk_d rstn_d en_d w17_d w16_d w15_d w14_d w13_d w12_d w11_d w10_d
 + w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] seq_in
@@ -54,7 +52,7 @@ Aout [pdbi_d vari_d lasti_d k5_d k4_d k3_d k2_d k1_d k0_d] [pdbi_s vari_s lasti_
 .model seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 .model stile_seq d_cosim(simulation="$ROOT/build/cosim/stile_seq_cosim.so" delay=100p)
 .model seq_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=50p t_fall=50p)
-* Each sequencer output reaches the analog through 1 kOhm and 5 fF (a standard cell and its wire).
+* each sequencer output through 1 kohm and 5 ff, a standard cell and its wire
 Rpdbi pdbi_s PDBI 1k
 Cpdbi PDBI 0 5f
 Rvari vari_s VARI 1k
@@ -75,15 +73,15 @@ Rk0 k0_s K0 1k
 Ck0 K0 0 5f
 
 Xtop VDDA 0 IREF CLK PDBI VARI K5 K4 K3 K2 K1 K0 LASTI OUT sc_top
-* OUT drives 50 fF (a clock buffer's input and its wire).
+* out drives a clock buffer's input and its wire
 Cout OUT 0 50f
 
 .save v(out) v(en_a) v(lasti_s) v(k5_s) v(k4_s) v(k3_s) v(k2_s) v(k1_s) v(k0_s) i(vdda)
-+ v(xtop.rst) v(xtop.xdrv.outl)
-.tran 10p {tstop}
-* reltol 1e-3 here (signoff's default options say 1e-4): a 50-cycle run of about 600 PSP
-* devices takes half the time; notes/synth-reltol.md compares the two on one word.
-.option reltol=1e-3
++ v(xtop.rst) v(xtop.xdrv.outl) v(xtop.vref)
+* steps of at most 15 ps, reltol 1e-3 and klu, after signoff's options: together about a third
+* less work than 10 ps, and the figures that matter move by under 5 ppm and 3 ps
+.tran 10p {tstop} 0 15p
+.option reltol=1e-3 klu
 .control
 run
 set wr_singlescale
@@ -100,6 +98,7 @@ let k0_s = v(k0_s)
 let ivdda = i(vdda)
 let rst = v(xtop.rst)
 let outl = v(xtop.xdrv.outl)
-wrdata synth.dat out en lasti_s k5_s k4_s k3_s k2_s k1_s k0_s ivdda rst outl
+let vref = v(xtop.vref)
+wrdata synth.dat out en lasti_s k5_s k4_s k3_s k2_s k1_s k0_s ivdda rst outl vref
 .endc
 .end

@@ -13,6 +13,7 @@ Reads synth.dat (one time column, then the vectors named in its header line) and
   out_high_min_ns, out_low_min_ns   shortest OUT high and low times from EN on
   high_spread_ps    spread (largest less smallest) of OUT's high time over the run: OUT falls a
                     self-timed delay after it rises, so its falling edges are interpolated too
+  vref_window_drift_mv  spread of V_REF at the starts of the window's cycles (design review R2)
 A cycle with no OUT edge or more than one, or an edge during the start count, makes
 fout_err_ppm 1e6, so the row fails. Missing data or too few edges exit non-zero.
 """
@@ -140,6 +141,12 @@ def main():
             margins.append(later[0] - t)
     if not margins:
         fail("OUTL never set before a reset")
+    # V_REF at the start of each cycle of the frequency window (design review R2): its drift
+    # there moves every crossing of the window by x times its relative change.
+    vref = column(data, "vref")
+    window_starts = [t + T for t in starts[CYCLE_FIRST - 1:CYCLE_LAST + 1]]
+    vref_window = [value_at(time, vref, t) for t in window_starts]
+    vref_drift = max(vref_window) - min(vref_window)
     print("output periods from EN (ns): " + " ".join(f"{p * 1e9:.4f}" for p in periods))
     print("sequencer phases p from EN: " + " ".join(map(str, phases)))
     print(f"ideal period M*T = {ideal * 1e9:.5f} ns, M = {m:.6f}, f0 = {1e-6 / ideal:.4f} MHz")
@@ -170,6 +177,7 @@ def main():
     print(f"out_high_min_ns = {min(highs) * 1e9:.4f}")
     print(f"out_low_min_ns = {min(lows) * 1e9:.4f}")
     print(f"high_spread_ps = {(max(highs) - min(highs)) * 1e12:.2f}")
+    print(f"vref_window_drift_mv = {vref_drift * 1e3:.3f}")
 
 
 if __name__ == "__main__":
