@@ -4,14 +4,15 @@
 PSP103 reports vds and vdss (the drain saturation voltage) as magnitudes for both polarities;
 vsat = vds - vdss is the margin. Prints every DAC (xcore) and comparator (xcomp) device, and
 sat_margin_min_mv over those that must stay saturated in the constant ramp: the unit sources,
-cascodes and CAP-side steering switches of sc_core, and the comparator's bias, tail, input
-pair and loads. Exits non-zero if a device is missing or a value can't be read.
+cascodes and CAP-side steering switches of sc_core, and the comparator's bias, its three
+tails and the pairs of its two resistor-loaded stages (the output stage has switched at this
+point and is not judged). Exits non-zero if a device is missing or a value can't be read.
 """
 import os
 import re
 import sys
 
-MUST = re.compile(r"^xcore\.(xu\d+_\d+|xc\d|xsc\d)\.|^xcomp\.(xmtail|xminp|xminn|xmda|xmdb|xmxa|xmxb|xmbn|xmbp)\.")
+MUST = re.compile(r"^xcore\.(xu\d+_\d+|xc\d|xsc\d)\.|^xcomp\.(xmbn|xmbp|xmt1|xm1a|xm1b|xmt2|xm2a|xm2b|xmt3)\.")
 
 
 def main():

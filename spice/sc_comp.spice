@@ -1,57 +1,63 @@
-* sc_comp: continuous-time comparator for the ramp crossing CAP = VREF (first cut, typical).
-* PMOS-input pair (INP = CAP, INN = VREF, common mode 0 to 0.27 V) loaded by NMOS mirror
-* diodes with a partial cross-coupled pair (gain boost), an NMOS/PMOS mirror output stage
-* into the high-impedance node out, and an inverter skewed to trip high to CMP.
-* Ports: VDDA VSSA supply; INP, INN analog inputs; VBN NMOS bias line from sc_bias
-*   (10 uA per w=2u l=1u copy); PDB enable, active high (low: tail and output stage off,
-*   CMP low); CMP output, high when INP > INN, sets the OUTL latch in sc_drv.
-* Current (comp_delay, tt_1v20_27c, with the 12u pair and tail): 193.8 uA mean over a cycle:
-*   20 uA bias, 80 uA tail, output branches 1.5 x the diode currents (architecture.md
-*   section 4: <= 200 uA).
-* Delay (comp_delay, tt_1v20_27c, 12u pair): 0.676 ns to OUTL; with the earlier 8u pair
-*   0.55 ns to CMP and 0.65 ns to OUTL at tt, 0.78 ns to OUTL at ss_1v08_m20c: over the
-*   0.40 ns budget (notes/comp-delay-first-stage.md, signoff/pending t_d_budget).
 .subckt sc_comp VDDA VSSA INP INN VBN PDB CMP
 
-* bias: two copies of the sc_bias VBN device (10 uA each) into the PMOS diode vbpc
-XMbn   vbpc  VBN   VSSA VSSA sg13_lv_nmos w=2u l=1u m=2
-* PMOS diode 20 uA; l = 0.5u for tail mirror accuracy; w = 12u (with the tail) so the tail's
-* Vdsat is 0.15 V at ss (headroom: make headroom, ss_1v08_m20c, CAP 0.27 V: tail 66 mV)
-XMbp   vbpc  vbpc  VDDA VDDA sg13_lv_pmos w=12u l=0.5u
-* power-down: vbpc pulled to VDDA turns the tail off (VBN is at VSSA then)
-XMpdp  vbpc  PDB   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+* bias
+* one 10 uA copy of the VBN diode into the PMOS diode that sets every tail
+XMbn   pb   VBN  VSSA VSSA sg13_lv_nmos w=2u l=1u
+* w/l = 16 at 10 uA: vdsat near 0.12 V at ss with CAP at its peak; l = 0.15u keeps the
+* gate line near 0.1 pF, so it wakes from power-down in a few ns on 10 uA
+XMbp   pb   pb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.15u
+* power-down: pb to VDDA turns every tail off
+XMpdp  pb   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 
-* tail: 4 x the diode = 80 uA
-XMtail tail  vbpc  VDDA VDDA sg13_lv_pmos w=12u l=0.5u m=4
+* first stage, sized for offset: the later stages see its gain of about 3
+* tail 10 x the bias diode, 100 uA
+XMt1   t1   pb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.15u m=10
+* input pair, matched: 3.2 um2 each for sigma(vt) 1.2 mV; w/l = 80 for gm/id near 15 at 50 uA;
+* ng = 8 halves the drain area against ng = 4
+XM1a   a1   INP  t1   VDDA sg13_lv_pmos w=16u l=0.2u ng=8
+XM1b   b1   INN  t1   VDDA sg13_lv_pmos w=16u l=0.2u ng=8
+* loads, matched: rppd, no vt mismatch; four units in series each, since the kit draws one
+* sheet error per instance; 5.9 kOhm puts a1 and b1 near 0.3 V, where the second pair's tail
+* still has 0.1 V at ss
+XR1a1  a1   a1x  VSSA rppd w=1u l=5.5u b=0
+XR1a2  a1x  a1y  VSSA rppd w=1u l=5.5u b=0
+XR1a3  a1y  a1z  VSSA rppd w=1u l=5.5u b=0
+XR1a4  a1z  VSSA VSSA rppd w=1u l=5.5u b=0
+XR1b1  b1   b1x  VSSA rppd w=1u l=5.5u b=0
+XR1b2  b1x  b1y  VSSA rppd w=1u l=5.5u b=0
+XR1b3  b1y  b1z  VSSA rppd w=1u l=5.5u b=0
+XR1b4  b1z  VSSA VSSA rppd w=1u l=5.5u b=0
 
-* input pair, matched: 12u x 0.25u = 3 um2, sigma(Vt) 1.3 mV each (kit: 2.2 mV um);
-* w = 12u, not 8u: its lower Vsg leaves the tail 66 mV into saturation at ss with CAP at
-* 0.27 V (8u left -16 mV, notes/comp-tail-headroom.md); not 16u, for the gate charge
-* kicked into VREF
-XMinp  da    INP   tail VDDA sg13_lv_pmos w=12u l=0.25u
-XMinn  db    INN   tail VDDA sg13_lv_pmos w=12u l=0.25u
+* second stage
+* tail 40 uA
+XMt2   t2   pb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.15u m=4
+* pair, matched: 1.2 um2 each, its offset divided by the first stage's gain
+XM2a   a2   a1   t2   VDDA sg13_lv_pmos w=4u l=0.3u ng=2
+XM2b   b2   b1   t2   VDDA sg13_lv_pmos w=4u l=0.3u ng=2
+* loads, matched: 9.5 kOhm in four units, a2 and b2 near 0.2 V
+XR2a1  a2   a2x  VSSA rppd w=1u l=9u b=0
+XR2a2  a2x  a2y  VSSA rppd w=1u l=9u b=0
+XR2a3  a2y  a2z  VSSA rppd w=1u l=9u b=0
+XR2a4  a2z  VSSA VSSA rppd w=1u l=9u b=0
+XR2b1  b2   b2x  VSSA rppd w=1u l=9u b=0
+XR2b2  b2x  b2y  VSSA rppd w=1u l=9u b=0
+XR2b3  b2y  b2z  VSSA rppd w=1u l=9u b=0
+XR2b4  b2z  VSSA VSSA rppd w=1u l=9u b=0
 
-* loads, matched: diodes 2u/0.3u (Vgs near 0.45 V at 40 uA, keeps the pair saturated)
-* and a cross-coupled pair at 0.7 of the diode (gain 1/(1-0.7) on the diode nodes,
-* no hysteresis)
-XMda   da    da    VSSA VSSA sg13_lv_nmos w=2u l=0.3u
-XMdb   db    db    VSSA VSSA sg13_lv_nmos w=2u l=0.3u
-XMxa   da    db    VSSA VSSA sg13_lv_nmos w=1.4u l=0.3u
-XMxb   db    da    VSSA VSSA sg13_lv_nmos w=1.4u l=0.3u
+* output stage: out falls when INP > INN
+* tail 50 uA
+XMt3   t3   pb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.15u m=5
+* pair, matched: l = 0.2u for speed, 0.8 um2
+XM3a   out  a2   t3   VDDA sg13_lv_pmos w=4u l=0.2u
+XM3b   m3   b2   t3   VDDA sg13_lv_pmos w=4u l=0.2u
+* nmos mirror, matched: l = 0.4u keeps its pole near 1 GHz at 25 uA
+XMm3   m3   m3   VSSA VSSA sg13_lv_nmos w=2u l=0.4u
+XMo3   out  m3   VSSA VSSA sg13_lv_nmos w=2u l=0.4u
+* power-down: out high, so CMP is low
+XMpdo  out  PDB  VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-* output stage, matched NMOS pair at 1.5 x the diodes: the INP side through the PMOS
-* mirror pulls out up, the INN side pulls it down; out falls when INP > INN
-XMoa   pm    da    VSSA VSSA sg13_lv_nmos w=3u l=0.3u
-XMob   out   db    VSSA VSSA sg13_lv_nmos w=3u l=0.3u
-XMpm   pm    pm    VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-XMpo   out   pm    VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-
-* power-down: out pulled high, so CMP is low
-XMpdo  out   PDB   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-
-* output inverter, skewed (P 3u against N 0.3u) to trip near 0.7 V: out has to fall
-* about 0.5 V from VDDA, not 0.6 V, before CMP rises
-XMon   CMP   out   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMop   CMP   out   VDDA VDDA sg13_lv_pmos w=3u l=0.13u
+* output inverter: p/n = 2 trips near mid-supply; drives the OUTL latch's 1.2u gates
+XMon   CMP  out  VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMop   CMP  out  VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 
 .ends sc_comp
