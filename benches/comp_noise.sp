@@ -1,5 +1,5 @@
 * comp_noise: sc_comp input-referred noise at its trip point, .noise, and the period jitter
-* it implies at the typical ramp slope (107 mV/ns). INN = 0.213 V; INP is set to the trip
+* it implies at the typical ramp slope (107 mV/ns). INN = 0.19 V (V_REF at tt); INP is set to the trip
 * point found by a DC sweep (the pair balanced, out at the output inverter's threshold).
 * The output noise at the high-impedance node out is integrated over 1 kHz to 100 GHz
 * (bounded by out's own pole) and divided by the low-frequency gain from INP to out: the
@@ -16,14 +16,14 @@ Xbias VDDA 0 iref_pin bias_pdb vbp_b vbpc_b vbn sc_bias
 Cvbp vbp_b 0 15f
 Cvbpc vbpc_b 0 15f
 Vpdb PDB 0 {vdd}
-Vinn INN 0 0.213
-Vinp INP 0 dc 0.213 ac 1
+Vinn INN 0 0.19
+Vinp INP 0 dc 0.19 ac 1
 Xdut VDDA 0 INP INN vbn PDB CMP sc_comp
 * next stage: the OUTL set input of sc_drv (a NOR gate input, about 2 fF)
 Ccmp CMP 0 2f
 
 .control
-dc vinp 0.18 0.25 0.0001
+dc vinp 0.16 0.23 0.0001
 let vh = v(vdda)[0]/2
 meas dc vtrip_v when v(cmp)=$&vh rise=1
 alter vinp dc = $&vtrip_v
@@ -31,7 +31,7 @@ ac dec 20 1k 100G
 let a = abs(v(xdut.out))
 let a0 = a[0]
 meas ac f3db_hz when a=$&a0*0.7071 fall=1
-let vtrip_off_mv = (dc1.vtrip_v-0.213)*1e3
+let vtrip_off_mv = (dc1.vtrip_v-0.19)*1e3
 let f3db_mhz = f3db_hz/1e6
 echo "trip point: INP - INN = $&vtrip_off_mv mV (systematic offset, no mismatch)"
 echo "gain to out = $&a0, out pole = $&f3db_mhz MHz"

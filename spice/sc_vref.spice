@@ -17,10 +17,10 @@ XC VREF VBPC src VDDA sg13_lv_pmos w=0.5u l=0.13u m=7
 
 * R = V_REF / I_R in four matched rppd units in series: the kit draws one sheet error per
 * instance, so four halve V_REF's spread from R; 257 ohm/sq plus 70 ohm of heads each
-XR0 VREF r1 VSSA rppd w=1u l=18.26u b=0
-XR1 r1 r2 VSSA rppd w=1u l=18.26u b=0
-XR2 r2 r3 VSSA rppd w=1u l=18.26u b=0
-XR3 r3 VSSA VSSA rppd w=1u l=18.26u b=0
+XR0 VREF r1 VSSA rppd w=1u l=17.38u b=0
+XR1 r1 r2 VSSA rppd w=1u l=17.38u b=0
+XR2 r2 r3 VSSA rppd w=1u l=17.38u b=0
+XR3 r3 VSSA VSSA rppd w=1u l=17.38u b=0
 * filter: 0.2 pF, the most the plan allows, for the least kick per unit of charge
 XCF VREF VSSA cap_cmim w=11.55u l=11.55u
 

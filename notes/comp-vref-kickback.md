@@ -17,3 +17,8 @@ still offsets the trip point (same every cycle); sc_vref's filter and R set its 
 **Open.** At ss_1v08_m20c the same bench gives td_code_change_ps = 21.9 (0.72 at tt, 0.21 at
 ff): the slow corner's comparator has not settled (or VREF has not recovered) by the time
 the K = 0 ramp crosses. Not yet traced.
+
+**After (second step).** comp_delay now drives each copy's INN from its own sc_vref and prints
+kick_mv, VREF at the crossing against its settled value. First cut with the 0.15 pF sc_vref:
+8.6 mV at tt (build/cd_base2). Three-stage comparator with its 3.2 um2 input pair and sc_vref
+at 0.2 pF: 4.5 mV at tt (build/cd_g3), 5.65 mV at ss, 2.44 mV at ff.

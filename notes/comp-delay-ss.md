@@ -1,0 +1,22 @@
+# sc_comp: delay at slow still far over 0.40 ns (open)
+
+**Seen.** comp_delay with the three-stage chain of notes/comp-offset-preamp.md, real sc_vref
+on each copy: td_ns 0.657 at tt (td_cmp_ns 0.549, build/cd_g3), 0.459 at ff (build/cd_g3ff),
+0.892 at ss_1v08_m20c (td_cmp_ns 0.729, td_code_change_ps 35.4, build/cd_g3ss). The first cut
+gave 0.687 at tt and 0.78 at ss. The OUTL latch in sc_drv adds 0.11 to 0.16 ns to CMP.
+
+**Cause.** Each stage is a first-order section, and a ramp through it is delayed by its time
+constant: at tt the first stage's output crossed 114 ps after the input and the second's
+100 ps after that (dev runs of build/dev, sampled waveforms). Gain per stage is only gm/C
+times that delay (about 15 per ns in the offset-sized first stage), so offset and delay
+trade directly: 6.45 mV at 0.573 ns against 2.71 mV at 0.657 ns at tt. At ss the stages'
+bias (VBN copies) is 22% lower and the resistors 10% higher. The 35 ps between codes at
+ss is not yet traced (it was 21.9 ps with the first cut): the K = 0 copy's comparator may not
+have recovered from the reset by its crossing.
+
+**Tried.** Lower first-stage loads for more room at ss: no change (build/cd_h_ss). Weak
+positive feedback from CMP to the output node: slower at tt or latched (build/dev c5, c6).
+
+**Next.** More first-stage current at the same area (gm/C), a smaller output stage fed from
+a stiffer second stage, and tracing the ss code change in a dev run with the stage outputs
+saved.
