@@ -3,6 +3,8 @@ comp_delay: sc_comp delay from CAP crossing VREF to OUTL rising in sc_drv, its c
 * A ramps from 0 V (K = 0: no current in the VAR state), B from about 0.13 V (K = 63: 94.5 uA
 * for one state). The ramp is 96 uA into 0.9 pF of cap_cmim, so its slope follows the
 * corner's capacitance; reset each cycle by an NMOS switch on sc_drv's RST. L = 4 cycles.
+* Both ramps run on into the reset, as the DAC does until OUTL steers it to DUMP, so the
+* comparator never sees its input stop before it has decided.
 * sc_vref on sc_bias's VBP and VBPC is enabled from t = 0, so VREF starts settled; the
 * comparators wake with sc_drv's PDB. Wire loads as in sc_top_wires. The ramp current has
 * a supply of its own, so VDDC carries only the comparators.
@@ -48,7 +50,7 @@ Xca VDDC 0 capa inna vbn pdba cmpa sc_comp
 Xda VDDA 0 CLK PDBI VARI KL KL KL KL KL KL LASTI cmpa s6a s5a s4a s3a s2a s1a s0a sb6a sb5a sb4a sb3a sb2a sb1a sb0a rsta pdba outa sc_drv
 Couta outa 0 50f
 * copy b: K = 63
-Ib VRMP capb pwl(0.0000n 0 11.0000n 0 11.0200n 9.45e-05 12.2500n 9.45e-05 12.2700n 9.6e-05 14.1050n 9.6e-05 14.1250n 0 16.0000n 0 16.0200n 9.45e-05 17.2500n 9.45e-05 17.2700n 9.6e-05 19.1050n 9.6e-05 19.1250n 0 21.0000n 0 21.0200n 9.45e-05 22.2500n 9.45e-05 22.2700n 9.6e-05 24.1050n 9.6e-05 24.1250n 0 26.0000n 0 26.0200n 9.45e-05 27.2500n 9.45e-05 27.2700n 9.6e-05 29.1050n 9.6e-05 29.1250n 0)
+Ib VRMP capb pwl(0.0000n 0 11.0000n 0 11.0200n 9.45e-05 12.2500n 9.45e-05 12.2700n 9.6e-05 15.4722n 9.6e-05 15.4922n 0 16.0000n 0 16.0200n 9.45e-05 17.2500n 9.45e-05 17.2700n 9.6e-05 20.4722n 9.6e-05 20.4922n 0 21.0000n 0 21.0200n 9.45e-05 22.2500n 9.45e-05 22.2700n 9.6e-05 25.4722n 9.6e-05 25.4922n 0 26.0000n 0 26.0200n 9.45e-05 27.2500n 9.45e-05 27.2700n 9.6e-05 30.4722n 9.6e-05 30.4922n 0)
 XCb capb 0 cap_cmim w=24.45u l=24.45u
 XMrb capb rstb 0 0 sg13_lv_nmos w=20u l=0.13u
 Xvb VDDA 0 vbp_b vbpc_b bias_pdb innb sc_vref

@@ -11,10 +11,14 @@ constant: at tt the first stage's output crossed 114 ps after the input and the 
 times that delay (about 15 per ns in the offset-sized first stage), so offset and delay
 trade directly: 6.45 mV at 0.573 ns against 2.71 mV at 0.657 ns at tt. At ss the stages'
 bias (VBN copies) is 22% lower and the resistors 10% higher. The 35 ps between codes at
-ss is not yet traced (it was 21.9 ps with the first cut): the K = 0 copy's comparator may not
-have recovered from the reset by its crossing.
+ss (21.9 ps with the first cut) was the bench's: copy B's ramp current stopped at a fixed time,
+0.39 ns after its crossing at ss, so B decided on a frozen 36 mV of overdrive while A's ramp ran
+on. Both ramps now run into the reset, as the DAC does until OUTL: td_code_change_ps 0.68 at
+ss, 0.57 at tt, 1.5 at ff; td_ns 0.856 ss, 0.657 tt, 0.458 ff (build/cd_fin_CORNER).
 
-**Tried.** Lower first-stage loads for more room at ss: no change (build/cd_h_ss). Weak
+**Tried.** A 10 uA bleed into both mirror branches (0.687 ns at tt), an output inverter
+skewed to trip higher (0.844 ns at ss against 0.862), a smaller output mirror (0.848 and
+0.876 ns at ss), all dev runs in build/dev; lower first-stage loads for more room at ss: no change (build/cd_h_ss). Weak
 positive feedback from CMP to the output node: slower at tt or latched (build/dev c5, c6).
 
 **Next.** More first-stage current at the same area (gm/C), a smaller output stage fed from
