@@ -51,10 +51,12 @@ XMt3   t3   pb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.15u m=5
 XM3a   out  a2   t3   VDDA sg13_lv_pmos w=4u l=0.2u
 XM3b   m3   b2   t3   VDDA sg13_lv_pmos w=4u l=0.2u
 * nmos mirror, matched: l = 0.4u keeps its pole near 1 GHz at 25 uA
-XMm3   m3   m3   VSSA VSSA sg13_lv_nmos w=2u l=0.4u
-XMo3   out  m3   VSSA VSSA sg13_lv_nmos w=2u l=0.4u
-* power-down: out high, so CMP is low
+XMm3   m3   m3   ms   VSSA sg13_lv_nmos w=2u l=0.4u
+XMo3   out  m3   ms   VSSA sg13_lv_nmos w=2u l=0.4u
+* power-down: out high, so CMP is low. The mirror's footer opens, because with a2 and b2 at
+* VSSA the output pair conducts from out into the mirror; 4u leaves about 10 mV at 50 uA
 XMpdo  out  PDB  VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMen   ms   PDB  VSSA VSSA sg13_lv_nmos w=4u l=0.13u
 
 * output inverter: p/n = 2 trips near mid-supply; drives the OUTL latch's 1.2u gates
 XMon   CMP  out  VSSA VSSA sg13_lv_nmos w=1u l=0.13u
