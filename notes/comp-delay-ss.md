@@ -24,3 +24,8 @@ positive feedback from CMP to the output node: slower at tt or latched (build/de
 **Next.** More first-stage current at the same area (gm/C), a smaller output stage fed from
 a stiffer second stage, and tracing the ss code change in a dev run with the stage outputs
 saved.
+
+With the power-down footer of notes/comp-powerdown-path.md: td_ns 0.661 at tt, 0.861 at ss,
+td_code_change_ps 0.64 and 0.59 (build/cd_fin2_tt, build/cd_fin2_ss). synth at ss_1v08_m20c,
+word 86016, before the footer (build/synth_ss): rst_margin_ns 0.0021, cycles with no edge and
+with two, wakeup_cycles 56.5: the slow window is still shut, as notes/vref-level.md expects.
