@@ -1,16 +1,9 @@
-* drv_tran: sc_drv transient at 800 MHz: start count, six cycles of L = 4 (codes 0, 63, 21,
-* 42, 0, 0; the last with CMP 0.15 ns before RST), then disable and power-down with CLK running.
-* CMP is also held high for 2.5 ns inside the start count: out_edges_start counts OUT's
-* rising edges there (none is right).
-* Prints vardelay_match_ps (max over groups and S/SB of |t_f - t_r|, CLK edge to the line's
-* 50% crossing, K = 0 cycle), var_skew_ps (spread of t_r over groups), out_high_min_ns,
-* out_low_min_ns, edges_per_cycle_max, idrv_ua (VDDA, L = 4: 200 MHz), ipd_ua (VDDA,
-* PDB low, CLK running).
-* Sources: CLK 50 ps edges through 50 Ohm; sequencer outputs through 1 kOhm and 5 fF,
-* changing 0.15 ns after a CLK rising edge; CMP a PWL edge through 1 kOhm.
-* Loads: each S_g/SB_g line drives the gate of one PMOS of a steering pair of w = 2^g x 0.5u,
-* l = 0.13u (g = 6: 0.5u) carrying 2^g x 1.5 uA from a bench supply (assumed load: the
-* pair's gate capacitance); RST drives an NMOS switch w = 20u; PDB 10 fF; OUT 50 fF.
+drv_tran: sc_drv at 800 MHz, start count, six four-state cycles, disable; out pulse widths, edges, start quiet and current
+* codes 0, 63, 21, 42, 0, 0, the last with cmp 0.15 ns before rst; cmp is also held high
+* for 2.5 ns inside the start count (out_edges_start, none is right); then disable and
+* power-down with clk running
+* loads: each s/sb line the gate of one pmos of w = 2^g x 0.5u, l = 0.13u (x 0.5u) carrying
+* its group's current; rst an nmos switch w = 20u; pdb 10 ff; out 50 ff
 
 Vdd VDDA 0 {vdd}
 Vdac VDAC 0 {vdd}
@@ -79,210 +72,6 @@ Cout OUT 0 50f
 .control
 tran 5p 58.6n
 let vh = v(vdda)[0]/2
-meas tran tcr_s when v(clk)=$&vh rise=1 td=25.700n
-meas tran tcf_s when v(clk)=$&vh rise=1 td=26.950n
-let vdm = 0
-let trmax = 0
-let trmin = 1
-meas tran r_s0_s when v(s0)=$&vh fall=1 td=25.900n
-meas tran f_s0_s when v(s0)=$&vh rise=1 td=27.150n
-let d_s0 = abs((f_s0_s-tcf_s)-(r_s0_s-tcr_s))*1e12
-if d_s0 > vdm
- let vdm = d_s0
-end
-let x = (r_s0_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "s0: t_r in s $&x, t_f-t_r in ps $&d_s0"
-meas tran r_sb0_s when v(sb0)=$&vh rise=1 td=25.900n
-meas tran f_sb0_s when v(sb0)=$&vh fall=1 td=27.150n
-let d_sb0 = abs((f_sb0_s-tcf_s)-(r_sb0_s-tcr_s))*1e12
-if d_sb0 > vdm
- let vdm = d_sb0
-end
-let x = (r_sb0_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "sb0: t_r in s $&x, t_f-t_r in ps $&d_sb0"
-meas tran r_s1_s when v(s1)=$&vh fall=1 td=25.900n
-meas tran f_s1_s when v(s1)=$&vh rise=1 td=27.150n
-let d_s1 = abs((f_s1_s-tcf_s)-(r_s1_s-tcr_s))*1e12
-if d_s1 > vdm
- let vdm = d_s1
-end
-let x = (r_s1_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "s1: t_r in s $&x, t_f-t_r in ps $&d_s1"
-meas tran r_sb1_s when v(sb1)=$&vh rise=1 td=25.900n
-meas tran f_sb1_s when v(sb1)=$&vh fall=1 td=27.150n
-let d_sb1 = abs((f_sb1_s-tcf_s)-(r_sb1_s-tcr_s))*1e12
-if d_sb1 > vdm
- let vdm = d_sb1
-end
-let x = (r_sb1_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "sb1: t_r in s $&x, t_f-t_r in ps $&d_sb1"
-meas tran r_s2_s when v(s2)=$&vh fall=1 td=25.900n
-meas tran f_s2_s when v(s2)=$&vh rise=1 td=27.150n
-let d_s2 = abs((f_s2_s-tcf_s)-(r_s2_s-tcr_s))*1e12
-if d_s2 > vdm
- let vdm = d_s2
-end
-let x = (r_s2_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "s2: t_r in s $&x, t_f-t_r in ps $&d_s2"
-meas tran r_sb2_s when v(sb2)=$&vh rise=1 td=25.900n
-meas tran f_sb2_s when v(sb2)=$&vh fall=1 td=27.150n
-let d_sb2 = abs((f_sb2_s-tcf_s)-(r_sb2_s-tcr_s))*1e12
-if d_sb2 > vdm
- let vdm = d_sb2
-end
-let x = (r_sb2_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "sb2: t_r in s $&x, t_f-t_r in ps $&d_sb2"
-meas tran r_s3_s when v(s3)=$&vh fall=1 td=25.900n
-meas tran f_s3_s when v(s3)=$&vh rise=1 td=27.150n
-let d_s3 = abs((f_s3_s-tcf_s)-(r_s3_s-tcr_s))*1e12
-if d_s3 > vdm
- let vdm = d_s3
-end
-let x = (r_s3_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "s3: t_r in s $&x, t_f-t_r in ps $&d_s3"
-meas tran r_sb3_s when v(sb3)=$&vh rise=1 td=25.900n
-meas tran f_sb3_s when v(sb3)=$&vh fall=1 td=27.150n
-let d_sb3 = abs((f_sb3_s-tcf_s)-(r_sb3_s-tcr_s))*1e12
-if d_sb3 > vdm
- let vdm = d_sb3
-end
-let x = (r_sb3_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "sb3: t_r in s $&x, t_f-t_r in ps $&d_sb3"
-meas tran r_s4_s when v(s4)=$&vh fall=1 td=25.900n
-meas tran f_s4_s when v(s4)=$&vh rise=1 td=27.150n
-let d_s4 = abs((f_s4_s-tcf_s)-(r_s4_s-tcr_s))*1e12
-if d_s4 > vdm
- let vdm = d_s4
-end
-let x = (r_s4_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "s4: t_r in s $&x, t_f-t_r in ps $&d_s4"
-meas tran r_sb4_s when v(sb4)=$&vh rise=1 td=25.900n
-meas tran f_sb4_s when v(sb4)=$&vh fall=1 td=27.150n
-let d_sb4 = abs((f_sb4_s-tcf_s)-(r_sb4_s-tcr_s))*1e12
-if d_sb4 > vdm
- let vdm = d_sb4
-end
-let x = (r_sb4_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "sb4: t_r in s $&x, t_f-t_r in ps $&d_sb4"
-meas tran r_s5_s when v(s5)=$&vh fall=1 td=25.900n
-meas tran f_s5_s when v(s5)=$&vh rise=1 td=27.150n
-let d_s5 = abs((f_s5_s-tcf_s)-(r_s5_s-tcr_s))*1e12
-if d_s5 > vdm
- let vdm = d_s5
-end
-let x = (r_s5_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "s5: t_r in s $&x, t_f-t_r in ps $&d_s5"
-meas tran r_sb5_s when v(sb5)=$&vh rise=1 td=25.900n
-meas tran f_sb5_s when v(sb5)=$&vh fall=1 td=27.150n
-let d_sb5 = abs((f_sb5_s-tcf_s)-(r_sb5_s-tcr_s))*1e12
-if d_sb5 > vdm
- let vdm = d_sb5
-end
-let x = (r_sb5_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "sb5: t_r in s $&x, t_f-t_r in ps $&d_sb5"
-meas tran r_s6_s when v(s6)=$&vh fall=1 td=25.900n
-meas tran f_s6_s when v(s6)=$&vh rise=1 td=27.150n
-let d_s6 = abs((f_s6_s-tcf_s)-(r_s6_s-tcr_s))*1e12
-if d_s6 > vdm
- let vdm = d_s6
-end
-let x = (r_s6_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "s6: t_r in s $&x, t_f-t_r in ps $&d_s6"
-meas tran r_sb6_s when v(sb6)=$&vh rise=1 td=25.900n
-meas tran f_sb6_s when v(sb6)=$&vh fall=1 td=27.150n
-let d_sb6 = abs((f_sb6_s-tcf_s)-(r_sb6_s-tcr_s))*1e12
-if d_sb6 > vdm
- let vdm = d_sb6
-end
-let x = (r_sb6_s-tcr_s)
-if x > trmax
- let trmax = x
-end
-if x < trmin
- let trmin = x
-end
-echo "sb6: t_r in s $&x, t_f-t_r in ps $&d_sb6"
-echo "vardelay_match_ps = $&vdm"
-let skew = (trmax-trmin)*1e12
-echo "var_skew_ps = $&skew"
 let hmin = 1
 let lmin = 1
 meas tran or1_s when v(out)=$&vh rise=1

@@ -16,11 +16,12 @@
 * state of cycle 3 (every switch settled).
 * Prints var_len_ps = T_off, var_err_ps = T_off - T (T = 1.25 ns), var_err_abs_ps,
 * i_unit_ua, iu_k_ppm (all-on current in the last state after a K = 63 VAR state against
-* after K = 0: the bias lines' recovery from the switching).
+* after K = 0: the bias lines' recovery from the switching), csrc_swing_mv (largest
+* excursion of a steering pair's common source csc0..csc6 over the three windows).
 * Sources: CLK 50 ps edges through 50 Ohm; sequencer outputs 50 ps edges through 1 kOhm and
 * 5 fF; IREF 10 uA with 10 MOhm from its own supply node (as dac_dc and bias_wake).
 * Loads: S/SB lines drive sc_core's steering pairs and sc_top_wires' 6 fF each; sc_drv's RST
-* drives a dummy of the reset switch's gate (w=10u l=0.13u ng=5) and its 6 fF of wire.
+* drives a dummy of the reset switch's gate (w=20u l=0.13u ng=10) and its 6 fF of wire.
 
 .include ../spice/sc_top_wires.spice
 
@@ -75,13 +76,14 @@ Xwires VDDA 0 VBP VBPC VBN PDB VREF CAP CMP RST S6 S5 S4 S3 S2 S1 S0 SB6 SB5 SB4
 * CAP held at 0.10 V: its current is the DAC's current into CAP
 Vcap CAP 0 0.10
 * sc_drv's RST into a dummy of the reset switch's gate (sc_core's own RST pin is on VSSA)
-XMrstd 0 RST 0 0 sg13_lv_nmos w=10u l=0.13u ng=5
+XMrstd 0 RST 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 * VREF (no sc_vref here): its wire load held at the nominal level
-Vvref VREF 0 0.213
+Vvref VREF 0 0.190
 * OUT into its 50 fF
 Cout OUT 0 50f
 
-.save v(VDDA) v(CLK) i(Vcap)
+.save v(VDDA) v(CLK) i(Vcap) v(xcore.csc0) v(xcore.csc1) v(xcore.csc2) v(xcore.csc3)
++ v(xcore.csc4) v(xcore.csc5) v(xcore.csc6)
 .control
 * time step at most 2 ps: the charges are compared to 0.1 fC (1 ps of 63 units)
 tran 2p 107.5n 0 2p
@@ -119,6 +121,44 @@ echo "var_len_ps = $&var_len"
 echo "var_err_ps = $&var_err"
 echo "var_err_abs_ps = $&var_err_abs"
 echo "i_unit_ua = $&iuu"
+let swing = 0
+meas tran cmax0 max v(xcore.csc0) from=$&w2a to=$&w4b
+meas tran cmin0 min v(xcore.csc0) from=$&w2a to=$&w4b
+if cmax0 - cmin0 > swing
+ let swing = cmax0 - cmin0
+end
+meas tran cmax1 max v(xcore.csc1) from=$&w2a to=$&w4b
+meas tran cmin1 min v(xcore.csc1) from=$&w2a to=$&w4b
+if cmax1 - cmin1 > swing
+ let swing = cmax1 - cmin1
+end
+meas tran cmax2 max v(xcore.csc2) from=$&w2a to=$&w4b
+meas tran cmin2 min v(xcore.csc2) from=$&w2a to=$&w4b
+if cmax2 - cmin2 > swing
+ let swing = cmax2 - cmin2
+end
+meas tran cmax3 max v(xcore.csc3) from=$&w2a to=$&w4b
+meas tran cmin3 min v(xcore.csc3) from=$&w2a to=$&w4b
+if cmax3 - cmin3 > swing
+ let swing = cmax3 - cmin3
+end
+meas tran cmax4 max v(xcore.csc4) from=$&w2a to=$&w4b
+meas tran cmin4 min v(xcore.csc4) from=$&w2a to=$&w4b
+if cmax4 - cmin4 > swing
+ let swing = cmax4 - cmin4
+end
+meas tran cmax5 max v(xcore.csc5) from=$&w2a to=$&w4b
+meas tran cmin5 min v(xcore.csc5) from=$&w2a to=$&w4b
+if cmax5 - cmin5 > swing
+ let swing = cmax5 - cmin5
+end
+meas tran cmax6 max v(xcore.csc6) from=$&w2a to=$&w4b
+meas tran cmin6 min v(xcore.csc6) from=$&w2a to=$&w4b
+if cmax6 - cmin6 > swing
+ let swing = cmax6 - cmin6
+end
+let swing_mv = swing*1e3
+echo "csrc_swing_mv = $&swing_mv"
 let iuk = (ion3_a - ion2_a)/ion3_a*1e6
 echo "iu_k_ppm = $&iuk"
 .endc

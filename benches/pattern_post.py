@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Figures of the pattern bench from pattern.dat, which benches/pattern.sp writes in $SIGNOFF_DIR.
+
+Prints margin_ns (least time from OUTL setting to the reset's deadline, defined in the deck),
+its parts on the worst cycle (cross_ns, outl_ns, deadline_ns from the cycle's opening edge;
+td_ns from the crossing to OUTL), settle_ns, rst_lag_ns, edges_per_cycle_max and
+edges_per_cycle_min; step_ps and step_err_pct from the L = 4 alternating cycles, step_l5_ps
+and step_l5_err_pct from the L = 5 ones. A cycle without an OUTL edge gets margin -1 ns; a
+code step whose cycles lost an edge is not printed, so its row fails.
+"""
+import os
+import sys
+
+T = 1.25e-9
+LSB_V = 0.2e-3
+START_STATES = 40
+CYCLES = [(3, 0), (4, 63), (5, 63)] * 2 + [(4, 0), (4, 63), (4, 0), (4, 63), (4, 0)] \
+    + [(4, 21), (4, 42), (4, 63), (4, 0)] + [(5, 63), (5, 0), (5, 63), (5, 0), (5, 63)]
+ALT_FIRST = 6
+ALT5_FIRST = 15
+
+
+def fail(message):
+    print(f"pattern_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        columns = {name: [] for name in names}
+        for line in handle:
+            words = line.split()
+            if len(words) != len(names):
+                fail(f"{path}: a line with {len(words)} values under {len(names)} names")
+            for name, word in zip(names, words):
+                columns[name].append(float(word))
+    return columns
+
+
+def crossings(time, values, level, rising=True):
+    found = []
+    for i in range(1, len(values)):
+        a, b = values[i - 1], values[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            found.append(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a))
+    return found
+
+
+def first_in(times, lo, hi):
+    for t in times:
+        if lo <= t < hi:
+            return t
+    return None
+
+
+def value_at(time, values, t):
+    for i in range(1, len(time)):
+        if time[i] >= t:
+            a = (t - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + a * (values[i] - values[i - 1])
+    fail(f"no sample at {t}")
+
+
+def main():
+    data = read(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pattern.dat"))
+    time = data.get("time")
+    if not time:
+        fail("pattern.dat has no time column")
+    clk, out, cap, vref, rst, outl = (data[n] for n in ("clk", "out", "cap", "vref", "rst", "outl"))
+    vh = max(clk) / 2
+
+    clk_rise = crossings(time, clk, vh)
+    clk_fall = crossings(time, clk, vh, rising=False)
+    out_rise = crossings(time, out, vh)
+    outl_rise = crossings(time, outl, vh)
+    rst_rise = crossings(time, rst, vh)
+    rst_fall = crossings(time, rst, vh, rising=False)
+    diff = [c - r for c, r in zip(cap, vref)]
+    cap_cross = crossings(time, diff, 0.0)
+
+    # state index of each cycle's opening edge: two off states, the start count, the lead-in
+    opens_idx = []
+    j = 2 + START_STATES + 1
+    for length, _ in CYCLES:
+        opens_idx.append(j)
+        j += length
+    opens_idx.append(j)
+    if len(clk_rise) <= opens_idx[-1]:
+        fail("the run ends before the last cycle's closing edge")
+    opens = [clk_rise[i] for i in opens_idx]
+
+    cycles = []
+    for c, (length, p) in enumerate(CYCLES):
+        t0, t1 = opens[c], opens[c + 1]
+        half = first_in(clk_fall, clk_rise[opens_idx[c + 1] - 1], t1)
+        edges = [t for t in out_rise if t0 + 0.3e-9 <= t < t1 + 0.3e-9]
+        cycles.append({
+            "L": length, "p": p, "open": t0, "next": t1, "half": half,
+            "cross": first_in(cap_cross, t0, t1 + 0.3e-9),
+            "outl": first_in(outl_rise, t0 + T, t1 + 0.3e-9),
+            "rst_on": first_in(rst_rise, t0 + 0.5e-9, t1),
+            "rst_off": first_in(rst_fall, t1 - 0.3e-9, t1 + 0.5e-9),
+            "edges": edges,
+        })
+
+    # reset level: CAP at the closing edge of the cycle with the longest reset, where the
+    # switch holds it against the DAC's 96 uA
+    timed = [c for c in cycles if c["rst_on"] is not None]
+    if not timed:
+        fail("no reset in any cycle")
+    longest = max(timed, key=lambda c: c["next"] - c["rst_on"])
+    level = value_at(time, cap, longest["next"])
+    print(f"reset_level_mv = {level * 1e3:.4f}")
+
+    settles = []
+    for c in timed:
+        last_out = None
+        for t, v in zip(time, cap):
+            if c["rst_on"] <= t <= c["next"] and abs(v - level) > LSB_V:
+                last_out = t
+        c["settled_at"] = last_out
+        if last_out is not None and last_out < c["next"] - 50e-12:
+            settles.append(last_out - c["rst_on"])
+    print(f"reset_settled_cycles = {len(settles)}")
+    print(f"reset_longest_ns = {(longest['next'] - longest['rst_on']) * 1e9:.4f}")
+    # no reset settled: the settling time is at least the longest reset, and the margin fails
+    t_settle = max(settles) if settles else None
+
+    lags = [c["rst_on"] - max(c["outl"], c["half"]) for c in timed
+            if c["outl"] is not None and c["half"] is not None]
+    if not lags:
+        fail("no cycle with both outl and a reset")
+    lag = max(lags)
+
+    for c in cycles:
+        if c["outl"] is None or t_settle is None:
+            c["margin"] = -1e-9
+            c["deadline"] = None
+            continue
+        c["deadline"] = c["next"] - t_settle - lag
+        c["margin"] = c["deadline"] - c["outl"]
+
+    for n, c in enumerate(cycles):
+        def ns(key):
+            return "none" if c.get(key) is None else f"{(c[key] - c['open']) * 1e9:.4f}"
+        print(f"cycle {n} (L {c['L']}, p {c['p']}): cross {ns('cross')} ns, outl {ns('outl')} ns, "
+              f"rst {ns('rst_on')} ns, settled {ns('settled_at')} ns, next {ns('next')} ns, "
+              f"margin {c['margin'] * 1e9:.4f} ns, edges {len(c['edges'])}")
+
+    worst = min(cycles, key=lambda c: (c["margin"], c["outl"] is not None))
+    print(f"worst cycle: L {worst['L']}, p {worst['p']}")
+    print(f"margin_ns = {worst['margin'] * 1e9:.4f}")
+    if worst["outl"] is not None:
+        if worst["cross"] is not None:
+            print(f"cross_ns = {(worst['cross'] - worst['open']) * 1e9:.4f}")
+            print(f"td_ns = {(worst['outl'] - worst['cross']) * 1e9:.4f}")
+        print(f"outl_ns = {(worst['outl'] - worst['open']) * 1e9:.4f}")
+        if worst["deadline"] is not None:
+            print(f"deadline_ns = {(worst['deadline'] - worst['open']) * 1e9:.4f}")
+    if t_settle is not None:
+        print(f"settle_ns = {t_settle * 1e9:.4f}")
+    print(f"rst_lag_ns = {lag * 1e9:.4f}")
+
+    counts = [len(c["edges"]) for c in cycles]
+    print(f"edges_per_cycle_max = {max(counts)}")
+    print(f"edges_per_cycle_min = {min(counts)}")
+
+    missing = False
+    for name, first in (("step", ALT_FIRST), ("step_l5", ALT5_FIRST)):
+        alt = cycles[first:first + 5]
+        if any(len(c["edges"]) != 1 for c in alt):
+            print(f"pattern_post: no {name}: an alternating cycle without exactly one OUT edge",
+                  file=sys.stderr)
+            missing = True
+            continue
+        e = [c["edges"][0] for c in alt]
+        later = [e[1] - e[0], e[3] - e[2]]
+        earlier = [e[2] - e[1], e[4] - e[3]]
+        step = abs(sum(later) - sum(earlier)) / 2 / 126
+        print(f"{name}_ps = {step * 1e12:.4f}")
+        print(f"{name}_err_pct = {abs(step / (T / 64) - 1) * 100:.4f}")
+    if missing:
+        print("pattern_post: a code step is not printed, so its row fails", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
