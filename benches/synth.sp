@@ -1,12 +1,13 @@
-synth: whole stile-clock synthesizer on transistors, sequencer in verilator through d_cosim, word {word}, en then 50 output cycles
+synth: whole stile-clock synthesizer on transistors, sequencer in verilator through d_cosim, word {word}, en then 48 output cycles
 * the sequencer is held in logic reset for 15 ns while the ip is off; en rises at 17 ns,
 * between clock edges, and every figure counts from en's edge (benches/synth_post.py)
 .include ../spice/sc_top.spice
 .param word=116508
 .param m_ratio={4 + word/262144}
 .param t_en=17n
-* en, two synchroniser flops, 24 start states and a lead-in, then 52 cycles
-.param tstop={t_en + 28*1.25n + 52*m_ratio*1.25n}
+* en, two synchroniser flops, 24 start states and a lead-in, then 48 cycles: the window
+* ends at period 44
+.param tstop={t_en + 28*1.25n + 48*m_ratio*1.25n}
 
 Vdda VDDA 0 {vdd}
 * off-chip 10 ua reference, a norton source on a supply of its own
