@@ -7,6 +7,7 @@
 #   make headroom   DC operating point at ss_1v08_m20c, CAP at 0.27 V: each DAC and comparator
 #                   device's margin into saturation
 #   make bench B=NAME [CORNER=...]   one bench at one corner while designing
+#   make crossed    each block's shortest bench at the crossed corners (benches/crossed), not in CI
 SHELL := /bin/bash
 WORD ?= 116508
 CORNER ?= tt_1v20_27c
@@ -14,7 +15,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim check run test headroom bench clean layout layout-png
+.PHONY: all cosim check run test headroom bench clean layout layout-png crossed
 
 all: cosim layout
 
@@ -42,6 +43,9 @@ headroom:
 
 bench: cosim
 	signoff sim signoff/stile_clock.toml $(B) --corner $(CORNER) -j 2 --out build/bench_$(B)
+
+crossed: cosim layout
+	signoff sim benches/crossed/crossed.toml bias_wake dac_dc comp_delay drv_tran -j $(JOBS) --out build/crossed
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sc_core.tcl

@@ -14,9 +14,11 @@ A SystemVerilog sequencer (phase accumulator, pipelined MASH 1-1, four-state con
 runs in ngspice through Verilator and d_cosim. All analog devices are sg13_lv transistors,
 cap_cmim and rppd, hand-written SPICE, at 1.08 to 1.32 V and -20 to 85 C.
 
-This is the first circuit (step 1 of the plan): every block as first-cut transistors, the
-whole synthesizer working at typical. Corners, mismatch, the drawn core, the real-number
-model, code-hold and the sequencer's flow come next; signoff/pending lists all of it.
+This is step 2 of the plan: the first circuit's blocks taken to corners and mismatch, and
+sc_core drawn with Magic Tcl, extracted and put back, so that every bench simulates the
+extracted core. The slow corner is not closed yet: the crossing still comes after the reset
+in the latest cycles there (notes/window-slow-corner.md). The real-number model, code-hold,
+the sequencer's flow and the datasheet come next; signoff/pending lists all of it.
 
 ## Block diagram
 
@@ -34,40 +36,58 @@ model, code-hold and the sequencer's flow come next; signoff/pending lists all o
                         |       self-timed OUT pulse  ------------------------------------> OUT
                         | S6..S0 SB6..SB0   RST                       PDB        ^ CMP
                         v                    v                         |         |
-   IREF 10 uA -> sc_bias --VBP VBPC--> sc_core: 64 PMOS units (1,2,4,8,16,32 + X),  sc_comp:
-                   |  \                cascode + steering pair per group,           PMOS pair,
-                   |   VBN ---------------------------------------------------->    mirror load,
+   IREF 10 uA -> sc_bias --VBP VBPC--> sc_core (drawn): 64 PMOS units (1..32 + X),  sc_comp:
+                   |  \                cascode + steering pair per group,           three
+                   |   VBN ---------------------------------------------------->    stages,
                    |                    0.9 pF cap_cmim, NMOS reset --CAP-------->   inverter
-                   +--VBP VBPC--> sc_vref: 6 units into rppd (0.213 V), 0.15 pF --VREF-->
+                   +--VBP VBPC--> sc_vref: 7 units into rppd (0.190 V), 0.2 pF --VREF-->
 ```
 
 ## Results
 
-From `signoff run signoff/stile_clock.toml` in .ci/run on the commit that carries this
-README (its spec/table.md, all figures from the schematic blocks: no layout is drawn yet, and
-no model exists yet). "met" and "missed" are signoff's verdicts on the schematic.
+From the clean-clone run of .ci/run on commit 84848be (`signoff run` on signoff/sc_core.toml
+and signoff/stile_clock.toml; the core extracted, the other blocks schematic, no model yet).
+"met" and "missed" are signoff's verdicts.
 
 | row | limit | result | where (worst) | source | status |
 |---|---|---|---|---|---|
-| function_tt: mean f over periods 21 to 44, each test word | at most 500 ppm | 166.2 / 372.6 / 257.3 ppm (86016 / 172032 / 116508) | tt_1v20_27c | schematic | met |
-| fout_accuracy: the same at every corner | at most 500 ppm | tt as above; ff 49.3 / 217.5 / 204.4; ss edges lost (1e6 by the edge check) | ss_1v08_m20c | schematic | missed, pending |
-| dac_inl: worst of 20 mismatch samples | at most 1 LSB | 0.251 LSB | tt, sample 6 | schematic | met |
-| wakeup: from EN to the end of the first good period, over M·T | at most 20 cycles | tt 10.28 / 10.77, ff 9.15 / 8.64 (86016 / 172032); ss 1000 / 49.98 | ss_1v08_m20c | schematic | missed, pending |
-| supply_current at 200 MHz | at most 0.65 mA | 0.583 mA | tt, word 0 | schematic | met |
-| powerdown_current, clock running | at most 3 uA | 0.688 uA | ff_1v32_85c | schematic | met |
-| spur, spur_stretch (model) | -36 / -45 dBc | not measured | | model not built | pending |
-| model_agreement | at most 0.2% | not measured | | model not built | pending |
-| comparator_jitter (stretch), estimate from .noise | at most 1 ps rms | 2.90 tt, 3.00 ss, 3.23 ff ps rms | ff_1v32_85c | schematic | missed (stretch) |
+| function_tt: mean f over periods 21 to 44, each test word | at most 500 ppm | 126.5 / 284.2 / 189.6 ppm (86016 / 172032 / 116508) | tt_1v20_27c | extracted core | met |
+| fout_accuracy: the same at every corner | at most 500 ppm | ff 34.3 / 128.8 / 148.2; ss 134.2 at 172032, edges lost at 86016 and 116508 | ss_1v08_m20c | extracted core | missed, pending |
+| dac_inl: worst of 20 mismatch samples | at most 1 LSB | 0.253 LSB (models run), 0.231 LSB (sc_core's own run) | tt | extracted array | met |
+| wakeup: from EN to the end of the first good period, over M·T | at most 20 cycles | tt 9.24 / 7.73, ff 9.11 / 8.61, ss 47.47 / 8.94 (86016 / 172032) | ss_1v08_m20c | extracted core | missed, pending |
+| supply_current at 200 MHz | at most 0.65 mA | 0.626 mA | tt, word 0 | extracted core | met |
+| powerdown_current, clock running | at most 3 uA | 0.603 uA | ff_1v32_85c | extracted core | met |
+| spur, spur_stretch, model_agreement (model) | | not measured | | model not built | pending |
+| comparator_jitter (stretch), estimate from .noise | at most 1 ps rms | 2.31 tt, 1.84 ss, 4.12 ff ps rms | ff_1v32_85c | schematic | missed (stretch) |
 | logic_bench, logic_reset, flow_* | | not measured | | not built | pending |
-| one_edge_per_cycle (project's own, R3) | at most 1 | 1 at tt and ff; 2 at ss | ss_1v08_m20c | schematic | missed, pending |
-| min_period (project's own, R3) | at least 4.98 ns | tt 5.364, ff 5.318; ss 4.908 | ss_1v08_m20c word 86016 | schematic | missed, pending |
-| out_fall_tracking (project's own, second review case 2) | at most 40 ps | 1.4 to 8.5 ps | ss_1v08_m20c | schematic | met |
-| out_pulse_high / out_pulse_low (project's own, case 1) | at least 1 / 1.5 ns | 1.546 ns / 1.668 ns | ff / ss | schematic | met |
-| start_quiet (project's own, case 3) | at most 0 | 0 | every corner | schematic | met |
+| sc_core drc, lvs (signoff/sc_core.toml) | zero errors, match | 0 markers, match; area 7764.8 um2 | | layout | met |
+| one_edge_per_cycle (own, R3) | at most 1 | 1 at tt and ff; 2 at ss | ss_1v08_m20c | extracted core | missed, pending |
+| min_period (own, R3) | at least 4.98 ns | 5.346 ns least at tt and ff; ss 4.852 | ss_1v08_m20c, 86016 | extracted core | missed, pending |
+| out_fall_tracking (own, S2) | at most 40 ps | 6.95 ps | ss_1v08_m20c | extracted core | met |
+| out_pulse_high / out_pulse_low (own, S1) | at least 1 / 1.5 ns | 1.546 / 1.668 ns | ff / ss | schematic | met |
+| start_quiet (own, S3) | at most 0 | 0 | every corner | schematic | met |
+| iref_pin_margin (own, T4) | at least 0.25 V | 0.326 V | ss_1v08_m20c | schematic | met |
+| comp_offset (own, T3), sigma of 20 samples | at most 3 mV | 2.90 mV | tt | schematic | met |
+| code_step (own, T2) | at most 2% | 1.47 tt, 0.17 ff; ss no figure (lost edges) | ss_1v08_m20c | extracted core | missed, pending |
+| pattern_margin, pattern_margin_mc (own, T1, F1) | at least 0.15 ns | no reset settles within 0.2 mV: -1 | every corner | extracted core | missed, pending |
+| pattern_edges, pattern_lost_edges (own) | exactly 1 | 1 at tt and ff; 0 and 2 at ss | ss_1v08_m20c | extracted core | missed, pending |
+| pattern_current (own, T5) | at most 0.6 mA | 0.684 mA | tt | extracted core | missed, pending |
+| var_len_csrc (own, F3) | at most 50 mV | 204 to 245 mV | ff_1v32_85c | extracted core | missed, pending |
+| var_length (own) | at most 2 ps | 14.3 tt, 83.2 ss ps | ss_1v08_m20c | extracted core | missed, pending |
 
-The planted fault (tests/faults/dac_groups_crossed.patch, two binary groups' steering lines
-crossed in sc_core) turns dac_inl from met to failed: signoff's faults check passes.
-The verdict of that run is SIGNOFF OPEN: everything that fails stands in signoff/pending.
+The min_period row judges the three test words, where the least period at tt and ff is
+5.346 ns. The run at word 0 (200 MHz, tt), made for supply_current, gives a first period of
+4.929 ns after EN, below 4T - T/64, while V_REF and the bias still settle; the periods reach
+5.000 ns by the sixth. It stands in signoff/pending (first_period_200mhz).
+
+Both planted faults are caught in signoff/sc_core.toml by lvs: tests/faults/unit_plan_typo.patch
+(one mistyped digit of the unit plan in layout/sc_core.tcl, a unit on the wrong group's track)
+and tests/faults/dac_groups_crossed.patch (two groups' steering lines crossed in the
+schematic, which the drawn core no longer matches). The verdicts of that run are SIGNOFF PASS
+for sc_core and, with every failing row in signoff/pending, SIGNOFF OPEN for stile_clock.
+
+The spec check took 31.3 minutes of wall time and 165.6 CPU-minutes (user time of the whole
+.ci/run, 8 cores, measured with /usr/bin/time on the clean clone).
 
 ## Two commands
 
@@ -82,7 +102,7 @@ Verilator, Icarus, the IHP SG13G2 kit in PDK_ROOT, and `signoff`):
 
 The project needs `signoff`, the project's tested sign-off command (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
-that failed stands in signoff/pending with its reason, which is where this first circuit is.
+that failed stands in signoff/pending with its reason, which is where this step is.
 
 ## Details
 
@@ -90,15 +110,25 @@ that failed stands in signoff/pending with its reason, which is where this first
 
 | folder | what |
 |---|---|
-| spice/ | the analog blocks, one a file: sc_bias, sc_vref, sc_core, sc_comp, sc_drv (the signed-off leaf cells); sc_top joins them and includes sc_top_wires (estimated wire loads, the kit's cparasitic) |
+| spice/ | the analog blocks, one a file: sc_bias, sc_vref, sc_core, sc_comp, sc_drv (the signed-off leaf cells); sc_top joins them and includes sc_top_wires (routes between the blocks, the kit's cparasitic) |
+| layout/ | sc_core.tcl, the Magic Tcl script that draws the core from the kit's generators (`make layout`, GDS under build/); sc_core_png.py renders doc/sc_core_layout.png (`make layout-png`) |
 | rtl/ | the sequencer stile_seq (stile_seq.sv, stile_seq_phase.sv), its d_cosim wrapper (rtl/cosim), rtl/Makefile |
 | tb/ | the sequencer's self-check (P and L sequences of architecture section 2), `make check` |
-| benches/ | plain ngspice decks, with Python post scripts where a figure needs the waveforms |
-| signoff/ | stile_clock.toml (benches, cells, the project's own rows, the planted fault), the unchanged copy of the locked limits, pending |
+| benches/ | plain ngspice decks, with Python post scripts where a figure needs the waveforms; benches/crossed/ holds the crossed-corner configuration (`make crossed`, not in CI) |
+| signoff/ | stile_clock.toml (kind models: every row, sc_core extracted), sc_core.toml (kind analog: the drawn core's DRC, LVS and INL), the unchanged copies of the locked limits, pending |
 | tests/faults/ | planted faults, as patches that signoff applies to a copy |
 | notes/ | each design failure met, with cause and fix |
-| doc/ | design_review.rst: the second review's cases and what the design does about them |
-| REVIEW.md | each design-review finding, the run or test that covers it, and its latest result |
+| doc/ | design_review.rst (every review finding, its fix and the run that covers it), sc_core_layout.png |
+
+### Blocks and ports
+
+| block | ports | what |
+|---|---|---|
+| sc_bias | VDDA VSSA IREF PDB VBP VBPC VBN | 10 uA sunk from IREF through a low-voltage cascoded input; VBP (DAC unit gate line, 1.5 uA a unit), VBPC (cascode bias), VBN (10 uA per w=2u l=1u NMOS copy, on a line switched by PDB and grounded in power-down) |
+| sc_vref | VDDA VSSA VBP VBPC PDB VREF | seven DAC unit copies into four rppd units: V_REF = 7·I_u·R, 0.190 V at tt, 0.2 pF filter; PDB low pulls VREF to VSSA |
+| sc_core | VDDA VSSA VBP VBPC S6..S0 SB6..SB0 RST CAP DUMP | the drawn core: 64 units (groups of 1 to 32 and X), a cascode and a steering pair per group (S high: group on CAP), the 0.9 pF cap_cmim with CAP on its top plate, the NMOS reset switch (w = 20u) |
+| sc_comp | VDDA VSSA INP INN VBN PDB CMP | three-stage comparator, CAP on INP against VREF on INN; CMP high when INP > INN; PDB low turns every tail off and holds CMP low |
+| sc_drv | VDDA VSSA CLK PDBI VARI K5..K0 LASTI CMP S6..S0 SB6..SB0 RST PDB OUT | retiming flops, K latches, OUTL latch, group gates, RST, self-timed OUT pulse (its own header describes the ports) |
 
 ### How an edge is made
 
@@ -106,14 +136,16 @@ A cycle lasts L = 3 to 6 state periods (T = 1.25 ns). The driver retimes VAR, LA
 the clock; K (= 63 - p, the complement of the phase code, design review D1) sits in six latches
 that close while VAR is high. In the VAR state the K groups charge CAP; then all 64 units
 (the binary groups and the extra unit X, design review D2) charge it until the comparator
-crosses V_REF = 0.213 V. The crossing sets OUTL, which steers every group to DUMP. RST =
-LAST·!CLK holds CAP at 0 V in the second half of the last state. From the clock edge that
-opens VAR, the edge lands at x + (p + 1)·T/64 + t_d with x = C·V_REF/(64·I_u) = 2.0 ns.
+crosses V_REF = 0.190 V. The crossing sets OUTL, which steers every group to DUMP. RST =
+LAST·!CLK holds CAP near 0 V in the second half of the last state, with the groups back on
+CAP. From the clock edge that opens VAR, the edge lands at x + (p + 1)·T/64 + t_d, with
+x = C·V_REF/(64·I_u) = 7·R·C/64, about 1.9 ns at tt with the extracted core's 51 fF of wiring
+on CAP.
 
 Changes from the plan (architecture sections 1 to 3), each taken for a reason written down:
 
 - OUT is a self-timed pulse in sc_drv, set by OUTL's rising edge and cleared about 2 ns later
-  by its own delay, not by RST (second review, cases 1 and 2; doc/design_review.rst).
+  by its own delay, not by RST (second review, cases 1 and 2).
 - The start count is sent as VARI = LASTI = 1 (a pair that never occurs in running) and sc_drv
   decodes START = VAR·LAST: RST on, OUTL clear, DAC dumped, OUT low (second review, case 3),
   followed by one lead-in state that opens the K latches (notes/seq-k-latch-closed-after-start.md).
@@ -122,47 +154,45 @@ Changes from the plan (architecture sections 1 to 3), each taken for a reason wr
   (notes/drv-outl-early-set.md).
 - VAR and VARB overlap (each made by a NAND of a flop output and its complement), so every
   steering pair makes before it breaks on both VAR edges (notes/drv-var-length-gain.md).
-
-Known open at typical: the code step is about 4.5% long (notes/synth-code-step-gain.md); the
-24-cycle rows still hold at typical, with 127 ppm of margin at word 172032.
+- V_REF is 0.190 V from seven units, not 0.213 V from six: the least the fast corner's window
+  allows (notes/vref-level.md).
+- The comparator is a chain of three resistor-loaded stages, its first sized for offset
+  (notes/comp-offset-preamp.md); its delay is 0.66 ns at tt against the 0.40 ns budget.
 
 ### Current by block
 
-From the block benches at tt_1v20_27c (schematic, each block loaded by its next stage):
-
-| block | VDDA current | budget (architecture section 4) | run |
+| block | VDDA current at tt | budget (architecture section 4) | run |
 |---|---|---|---|
-| sc_core (DAC, 64 units) | 95.6 uA | 96 uA | bias_wake |
-| sc_bias | 36.6 uA | 40 uA | bias_wake |
-| sc_vref | 9.0 uA | 10 uA | bias_wake |
-| sc_comp | 193.8 uA | 200 uA | comp_delay (icomp_ua) |
-| sc_drv with OUT into 50 fF, L = 4 (200 MHz) | 266.7 uA | 150 uA | drv_tran (idrv_ua) |
-| sum | 601.7 uA | 520 uA | |
-| whole synthesizer at 200 MHz | 583.0 uA | 650 uA (specification) | CI run: synth, word 0 (row supply_current) |
+| sc_core (DAC, 64 units) | 97.4 uA | 96 uA | bias_wake, CI run |
+| sc_bias | 37.8 uA | 40 uA | bias_wake, CI run |
+| sc_vref | 10.7 uA | 10 uA | bias_wake, CI run |
+| sc_comp | 207.8 uA | 200 uA | comp_delay (icomp_ua), comparator branch run cd_fin2_tt |
+| sc_drv with OUT into 50 fF, L = 4 (200 MHz) | 266.7 uA | 150 uA | drv_tran (idrv_ua), CI run |
+| whole synthesizer at 200 MHz | 625.9 uA | 650 uA (specification) | synth, word 0 (row supply_current), CI run |
+| whole synthesizer, L = 4 with the code changing every cycle | 684.4 uA | 600 uA (own row) | pattern, CI run |
 
 sc_drv is over its budget: each of the 14 group lines toggles twice a cycle (at VAR and at
-OUTL/RST), which the budget did not count (notes/drv-current-budget.md). The whole
-synthesizer's figure is below the sum: at word 0 every cycle has K = 63, so the group
-lines toggle only at OUTL and RST, while drv_tran's codes (0, 63, 21, 42) toggle them at VAR
-as well.
+OUTL/RST), which the budget did not count (notes/drv-current-budget.md).
 
 ### What the benches measure
 
 | bench | deck | figures |
 |---|---|---|
-| synth | benches/synth.sp + synth_post.py | fout_err_ppm, fout_digital_ppm, wakeup_cycles (MASH-zero words), iavdd_ma, min_period_ns, edges_per_cycle_max, rst_margin_ns, out_high_min_ns, out_low_min_ns, high_spread_ps |
+| synth | benches/synth.sp + synth_post.py | fout_err_ppm, fout_digital_ppm, wakeup_cycles (MASH-zero words), iavdd_ma, min_period_ns, edges_per_cycle_max, rst_margin_ns, out_high_min_ns, out_low_min_ns, high_spread_ps, vref_window_drift_mv |
+| pattern | benches/pattern.sp + pattern_post.py | sc_top from pattern sources through the worst cycles (3, 0), (4, 63), (5, 63), alternating p = 0 and 63, changing codes: margin_ns and its parts, step_err_pct, iavdd_ma, edges per cycle |
 | dac_dc | benches/dac_dc.sp | inl_lsb, dnl_lsb, allon_units, i_unit_ua, i_change_pct, ron_ohm |
 | powerdown | benches/powerdown.sp | ipd_ua |
 | comp_noise | benches/comp_noise.sp | vn_in_uv, period_jitter_ps (an estimate from .noise) |
-| comp_delay | benches/comp_delay.sp | td_ns, td_code_change_ps, icomp_ua |
-| drv_tran | benches/drv_tran.sp | vardelay_match_ps, out_high_min_ns, out_low_min_ns, out_edges_start, edges_per_cycle_max, idrv_ua, ipd_ua |
-| bias_wake | benches/bias_wake.sp | vbp_settle_ns, vref_settle_ns, vref_v, block currents |
-| var_len | benches/var_len.sp | var_len_ps, var_err_ps: the VAR state's length as the DAC's charge sees it |
+| comp_delay | benches/comp_delay.sp | td_ns, td_code_change_ps, icomp_ua, kick_mv |
+| comp_offset | benches/comp_offset.sp | offset_mv (one mismatch sample a run) |
+| drv_tran | benches/drv_tran.sp | out_high_min_ns, out_low_min_ns, out_edges_start, edges_per_cycle_max, idrv_ua, ipd_ua |
+| bias_wake | benches/bias_wake.sp | vbp_settle_ns, vref_settle_ns, vref_v, block currents, iref_margin_v |
+| var_len | benches/var_len.sp | var_len_ps, var_err_ps, csrc_swing_mv: the VAR state's length as the DAC's charge sees it |
 | headroom | benches/headroom.sp + headroom_post.py (`make headroom`) | each DAC and comparator device's margin into saturation, sat_margin_min_mv |
 
 synth: the clock comes from a 50 Ohm source with 50 ps edges, IREF from a 10 uA Norton
-source on a supply of its own, OUT drives 50 fF, every sequencer output reaches the analog
-through 1 kOhm and 5 fF. The sequencer is held in logic reset for 15 ns while the IP is off;
-EN rises at 17 ns and every figure counts from EN's edge. A cycle with no OUT edge or more
-than one, or an edge in the start count, makes fout_err_ppm 1e6, so the row fails.
-
+source on a supply of its own with the pin's 0.5 pF, OUT drives 50 fF, every sequencer output
+reaches the analog through 1 kOhm and 5 fF. The sequencer is held in logic reset for 15 ns
+while the IP is off; EN rises at 17 ns and every figure counts from EN's edge. A cycle with no
+OUT edge or more than one, or an edge in the start count, makes fout_err_ppm 1e6, so the row
+fails. The transient takes steps of at most 15 ps with the KLU solver (notes/synth-ci-time.md).

@@ -1,0 +1,48 @@
+# window: the crossing after the reset at slow, three attempts (open)
+
+**Seen.** The first circuit's CI run at ss_1v08_m20c lost edges at every test word: the
+crossing came after the half-state reset had begun (rst_margin_ns 0.015 to 0.061), so
+fout_accuracy, wakeup, one_edge_per_cycle and min_period failed there (review of the first
+circuit, T1; design review F1). The worst cycles, (L, p) = (4, 63) and (3, 0), are visited by
+no test word; the pattern bench drives them.
+
+**Cause.** The edge lands x + t_d + (p + 1)·T/64 after the cycle opens, plus the time the
+driver takes to put the groups on CAP. At slow each part is long: x = 7·R·C/64 with R and C
+10% high, t_d 0.86 ns against the 0.40 ns budget, and the driver's gates at 1.08 V and -20 C
+about twice as slow as at typical, so that RST rises 0.33 ns after the clock's fall, OUTL is
+cleared and the groups come back to CAP after the reset has been released, and the charge
+starts 0.7 ns after the clock edge, not at the release (pattern, ss_1v08_m20c, first
+circuit's driver with the new comparator and V_REF, build/pa_ss of the trial tree).
+
+**Attempt 1, the first circuit.** V_REF 0.213 V, the first comparator (t_d 0.68 ns tt, 0.78 ns
+ss), half-state reset: edges lost at ss at every test word (the last landing's CI run).
+
+**Attempt 2, a later reset.** The driver branch: a reset latch that starts RST at the later of
+the half state and OUTL and ends it on the clock edge, every group held on DUMP from the
+crossing to the VAR state so that CAP resets with no DAC current (notes/drv-late-reset.md).
+The deadline moved only 0.02 ns (settling 0.39 ns and a lag of 0.21 ns from OUTL to RST
+against the half state's 0.625 ns), while the groups now reached CAP when VAR reached the
+switches, 0.3 to 0.4 ns after the edge, with a 40 mV kick after the release: the crossing
+came 0.7 ns later at typical. pattern at tt_1v20_27c: margin_ns -0.825 on (3, 0); synth at
+tt, word 86016: wakeup_cycles 48.4 and min_period_ns 4.9755, two rows that the first circuit
+met (build/pat_tt20, build/synth_tt19 of the driver branch). Not taken.
+
+**Attempt 3, the comparator and V_REF.** A three-stage resistor-loaded comparator sized for
+offset (t_d 0.661 tt, 0.861 ss, 0.463 ff), a kick into V_REF of 2.8 mV instead of 8.6 mV, and
+V_REF lowered from 0.213 V to 0.190 V, the least the fast corner allows
+(notes/vref-level.md, notes/comp-delay-ss.md), with the first circuit's driver. At typical
+every pattern cycle keeps its edge and the code step is 1.47% long (pattern, tt_1v20_27c,
+build/q_pattern of the trial tree); at slow the (3, 0), (4, 63) and (4, 42) cycles lose
+their edges, and synth at word 86016 still loses edges (rst_margin_ns 0.0076, build/sy_ss of
+the trial tree). Taken: it keeps every row met at typical and fast.
+
+**Attempt 4, a faster reset path in the first circuit's driver.** OUTL cleared from the reset
+gate's own node rather than from the buffered RST, and a reset buffer twice as wide for the
+doubled switch (branch fix). pattern at ss_1v08_m20c: the (5, 63) crossing came 0.4 ns earlier
+(3.98 against 4.39 ns), but RST itself now rose 0.39 ns after the clock's fall, and (3, 0),
+(4, 63) and (4, 42) still lost their edges; synth at ss, word 86016: edges lost, rst_margin_ns
+0.031 (build/fp_ss, build/fs_ss of that tree). Not taken.
+
+**Open.** The slow corner needs about 0.5 ns more: the comparator at its budget (0.40 ns, a
+0.46 ns share), and a driver whose groups are back on CAP before the release at slow (about
+0.35 ns). Both are listed in signoff/pending with their figures.
