@@ -11,6 +11,8 @@ code step whose cycles lost an edge is not printed, so its row fails.
 import os
 import sys
 
+from waveforms import crossings, read
+
 T = 1.25e-9
 LSB_V = 0.2e-3
 START_STATES = 40
@@ -23,28 +25,6 @@ ALT5_FIRST = 15
 def fail(message):
     print(f"pattern_post: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def read(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        columns = {name: [] for name in names}
-        for line in handle:
-            words = line.split()
-            if len(words) != len(names):
-                fail(f"{path}: a line with {len(words)} values under {len(names)} names")
-            for name, word in zip(names, words):
-                columns[name].append(float(word))
-    return columns
-
-
-def crossings(time, values, level, rising=True):
-    found = []
-    for i in range(1, len(values)):
-        a, b = values[i - 1], values[i]
-        if (a < level <= b) if rising else (a > level >= b):
-            found.append(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a))
-    return found
 
 
 def first_in(times, lo, hi):
@@ -63,7 +43,7 @@ def value_at(time, values, t):
 
 
 def main():
-    data = read(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pattern.dat"))
+    data = read(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pattern.dat"), "pattern_post")
     time = data.get("time")
     if not time:
         fail("pattern.dat has no time column")

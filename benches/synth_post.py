@@ -20,6 +20,8 @@ fout_err_ppm 1e6, so the row fails. Missing data or too few edges exit non-zero.
 import os
 import sys
 
+from waveforms import crossings, read
+
 T = 1.25e-9          # state period
 CYCLE_FIRST, CYCLE_LAST = 21, 44   # the 24 output periods of the frequency window
 
@@ -27,29 +29,6 @@ CYCLE_FIRST, CYCLE_LAST = 21, 44   # the 24 output periods of the frequency wind
 def fail(message):
     print(f"synth_post: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def read(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        columns = {name: [] for name in names}
-        for line in handle:
-            words = line.split()
-            if len(words) != len(names):
-                fail(f"{path}: a line with {len(words)} values under {len(names)} names")
-            for name, word in zip(names, words):
-                columns[name].append(float(word))
-    return columns
-
-
-def crossings(time, values, level, rising=True):
-    """Times at which values cross level, linearly interpolated."""
-    found = []
-    for i in range(1, len(values)):
-        a, b = values[i - 1], values[i]
-        if (a < level <= b) if rising else (a > level >= b):
-            found.append(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a))
-    return found
 
 
 def value_at(time, values, when):
@@ -77,7 +56,7 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     m = 4 + word / 2 ** 18
     ideal = m * T
-    data = read(os.path.join(folder, "synth.dat"))
+    data = read(os.path.join(folder, "synth.dat"), "synth_post")
     time = column(data, "time")
     out = crossings(time, column(data, "out"), vdd / 2)
     t_en = crossings(time, column(data, "en"), vddd / 2)
