@@ -15,7 +15,8 @@ from waveforms import crossings, read
 
 T = 1.25e-9
 LSB_V = 0.2e-3
-START_STATES = 40
+OFF_STATES = 50
+START_STATES = 56
 CYCLES = [(3, 0), (4, 63), (5, 63)] * 2 + [(4, 0), (4, 63), (4, 0), (4, 63), (4, 0)] \
     + [(4, 21), (4, 42), (4, 63), (4, 0)] + [(5, 63), (5, 0), (5, 63), (5, 0), (5, 63)]
 ALT_FIRST = 6
@@ -59,9 +60,9 @@ def main():
     diff = [c - r for c, r in zip(cap, vref)]
     cap_cross = crossings(time, diff, 0.0)
 
-    # state index of each cycle's opening edge: two off states, the start count, the lead-in
+    # state index of each cycle's opening edge: the off states, the start count, the lead-in
     opens_idx = []
-    j = 2 + START_STATES + 1
+    j = OFF_STATES + START_STATES + 1
     for length, _ in CYCLES:
         opens_idx.append(j)
         j += length
