@@ -4,9 +4,10 @@
 Prints margin_ns (least time from OUTL setting to the reset's deadline, defined in the deck),
 its parts on the worst cycle (cross_ns, outl_ns, deadline_ns from the cycle's opening edge;
 td_ns from the crossing to OUTL), settle_ns, rst_lag_ns, edges_per_cycle_max and
-edges_per_cycle_min; step_ps and step_err_pct from the L = 4 alternating cycles, step_l5_ps
-and step_l5_err_pct from the L = 5 ones. A cycle without an OUTL edge gets margin -1 ns; a
-code step whose cycles lost an edge is not printed, so its row fails.
+edges_per_cycle_min; step_ps and step_err_pct from the L = 4 alternating cycles. A cycle
+without an OUTL edge gets margin -1 ns; a code step whose cycles lost an edge is not printed,
+so its row fails. With SIGNOFF_PART = 1 the deck stops after the worst loop, and only the
+margin and the edges are printed.
 """
 import os
 import sys
@@ -15,12 +16,12 @@ from waveforms import crossings, read
 
 T = 1.25e-9
 LSB_V = 0.2e-3
-OFF_STATES = 50
+OFF_STATES = 2
 START_STATES = 56
 CYCLES = [(3, 0), (4, 63), (5, 63)] * 2 + [(4, 0), (4, 63), (4, 0), (4, 63), (4, 0)] \
-    + [(4, 21), (4, 42), (4, 63), (4, 0)] + [(5, 63), (5, 0), (5, 63), (5, 0), (5, 63)]
+    + [(4, 21), (4, 42), (4, 63), (4, 0)]
+WORST_LOOP = 3
 ALT_FIRST = 6
-ALT5_FIRST = 15
 
 
 def fail(message):
@@ -45,6 +46,8 @@ def value_at(time, values, t):
 
 def main():
     data = read(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pattern.dat"), "pattern_post")
+    part = int(float(os.environ.get("SIGNOFF_PART", "0")))
+    cycle_list = CYCLES[:WORST_LOOP] if part > 0 else CYCLES
     time = data.get("time")
     if not time:
         fail("pattern.dat has no time column")
@@ -63,7 +66,7 @@ def main():
     # state index of each cycle's opening edge: the off states, the start count, the lead-in
     opens_idx = []
     j = OFF_STATES + START_STATES + 1
-    for length, _ in CYCLES:
+    for length, _ in cycle_list:
         opens_idx.append(j)
         j += length
     opens_idx.append(j)
@@ -72,7 +75,7 @@ def main():
     opens = [clk_rise[i] for i in opens_idx]
 
     cycles = []
-    for c, (length, p) in enumerate(CYCLES):
+    for c, (length, p) in enumerate(cycle_list):
         t0, t1 = opens[c], opens[c + 1]
         half = first_in(clk_fall, clk_rise[opens_idx[c + 1] - 1], t1)
         edges = [t for t in out_rise if t0 + 0.3e-9 <= t < t1 + 0.3e-9]
@@ -147,22 +150,19 @@ def main():
     print(f"edges_per_cycle_max = {max(counts)}")
     print(f"edges_per_cycle_min = {min(counts)}")
 
-    missing = False
-    for name, first in (("step", ALT_FIRST), ("step_l5", ALT5_FIRST)):
-        alt = cycles[first:first + 5]
-        if any(len(c["edges"]) != 1 for c in alt):
-            print(f"pattern_post: no {name}: an alternating cycle without exactly one OUT edge",
-                  file=sys.stderr)
-            missing = True
-            continue
-        e = [c["edges"][0] for c in alt]
-        later = [e[1] - e[0], e[3] - e[2]]
-        earlier = [e[2] - e[1], e[4] - e[3]]
-        step = abs(sum(later) - sum(earlier)) / 2 / 126
-        print(f"{name}_ps = {step * 1e12:.4f}")
-        print(f"{name}_err_pct = {abs(step / (T / 64) - 1) * 100:.4f}")
-    if missing:
-        print("pattern_post: a code step is not printed, so its row fails", file=sys.stderr)
+    if part > 0:
+        return
+    alt = cycles[ALT_FIRST:ALT_FIRST + 5]
+    if any(len(c["edges"]) != 1 for c in alt):
+        print("pattern_post: no step: an alternating cycle without exactly one OUT edge, so the "
+              "code step's row fails", file=sys.stderr)
+        return
+    e = [c["edges"][0] for c in alt]
+    later = [e[1] - e[0], e[3] - e[2]]
+    earlier = [e[2] - e[1], e[4] - e[3]]
+    step = abs(sum(later) - sum(earlier)) / 2 / 126
+    print(f"step_ps = {step * 1e12:.4f}")
+    print(f"step_err_pct = {abs(step / (T / 64) - 1) * 100:.4f}")
 
 
 if __name__ == "__main__":

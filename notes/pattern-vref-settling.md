@@ -21,6 +21,8 @@ kick into V_REF (notes/comp-vref-kickback.md), left to the comparator and V_REF 
 bench started from 0 V (uic), the IREF pin and the bias had to charge from nothing during
 the start count: a 40-state start, tried to save CI time, left V_REF at 139 mV (final near
 200 mV) when the first cycle opened at ss_1v08_m20c (CI run of 84848be, pattern.dat). The bench
-now spends 50 states powered down first, as the IP does in use, so the pin and the reference
-diode settle before PDB, then 56 start states (70 ns; bias_wake gives V_REF within 0.5% 65 ns
-after PDB at slow).
+now takes its operating point powered down, as synth does with the first circuit's driver
+(whose operating point converges, unlike the driver branch's), so the pin and the reference
+diode are settled before PDB rises, then 56 start states (70 ns; bias_wake gives V_REF within
+0.5% 65 ns after PDB at slow). A first fix, 50 powered-down states from 0 V, gave V_REF 205 mV
+at the first cycle at slow (build/pv_ss) but cost 60 ns of simulated clock in every run.
