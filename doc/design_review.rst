@@ -6,7 +6,7 @@ and the test or run that covers it with its latest result. The reviews are the r
 plan (D1 to D4, R1 to R5, B1 to B3, the stile-clock design review), its second review (S1 to
 S5), the review of the first circuit (T1 to T8) and the review of the second step's plan (F1
 to F5, the stile-clock design review, last section). "CI run" is the clean-clone run of
-.ci/run on commit 84848be: `signoff run` on signoff/stile_clock.toml (sc_core extracted, the
+.ci/run on commit 8bbe192: `signoff run` on signoff/stile_clock.toml (sc_core extracted, the
 other blocks schematic) and signoff/sc_core.toml. Severity: critical (the IP fails its
 function), major (a row or budget is missed), minor (a bench or document is wrong).
 
@@ -113,7 +113,7 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - code step 4.5% long at typical
      - major
      - traced to the comparator's kick into V_REF (8.6 mV, decaying over the next cycle); kick now 2.8 mV on a 0.2 pF node
-     - code_step 1.47% tt, 0.17% ff (CI run, limit 2); ss pending
+     - code_step 1.36% tt, 0.22% ff (CI run, limit 2); ss pending
    * - T3
      - comparator offset never simulated
      - major
@@ -128,7 +128,7 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - driver current over its budget
      - major
      - not reduced: the lines and flops alone take about 165 uA (notes/drv-current-budget.md)
-     - pattern_current 0.684 mA at tt against 0.6 (pending); supply_current 0.626 mA met
+     - pattern_current 0.685 mA at tt against 0.6 (pending); supply_current 0.626 mA met
    * - T6
      - drv_tran printed vardelay_match_ps, which measured nothing
      - minor
@@ -137,8 +137,8 @@ function), major (a row or budget is missed), minor (a bench or document is wron
    * - T7
      - CI time
      - major
-     - synth with KLU, steps of at most 15 ps and 48 cycles; pattern from a 40-state start (notes/synth-ci-time.md)
-     - CI run: 31.3 minutes, 165.6 CPU-minutes on 8 cores
+     - synth with KLU, steps of at most 15 ps and 48 cycles; pattern from an operating point, its mismatch samples through the first worst loop only (notes/synth-ci-time.md)
+     - CI run: 33.5 minutes, 205.6 CPU-minutes on 8 cores, 3% over 200 (pending ci_time)
    * - T8
      - `make run` ended in a make error at words with nonzero MASH bits
      - minor

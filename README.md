@@ -45,7 +45,7 @@ the sequencer's flow and the datasheet come next; signoff/pending lists all of i
 
 ## Results
 
-From the clean-clone run of .ci/run on commit 84848be (`signoff run` on signoff/sc_core.toml
+From the clean-clone run of .ci/run on commit 8bbe192 (`signoff run` on signoff/sc_core.toml
 and signoff/stile_clock.toml; the core extracted, the other blocks schematic, no model yet).
 "met" and "missed" are signoff's verdicts.
 
@@ -68,10 +68,11 @@ and signoff/stile_clock.toml; the core extracted, the other blocks schematic, no
 | start_quiet (own, S3) | at most 0 | 0 | every corner | schematic | met |
 | iref_pin_margin (own, T4) | at least 0.25 V | 0.326 V | ss_1v08_m20c | schematic | met |
 | comp_offset (own, T3), sigma of 20 samples | at most 3 mV | 2.90 mV | tt | schematic | met |
-| code_step (own, T2) | at most 2% | 1.47 tt, 0.17 ff; ss no figure (lost edges) | ss_1v08_m20c | extracted core | missed, pending |
-| pattern_margin, pattern_margin_mc (own, T1, F1) | at least 0.15 ns | no reset settles within 0.2 mV: -1 | every corner | extracted core | missed, pending |
-| pattern_edges, pattern_lost_edges (own) | exactly 1 | 1 at tt and ff; 0 and 2 at ss | ss_1v08_m20c | extracted core | missed, pending |
-| pattern_current (own, T5) | at most 0.6 mA | 0.684 mA | tt | extracted core | missed, pending |
+| code_step (own, T2) | at most 2% | 1.36 tt, 0.22 ff; ss no figure (lost edges) | ss_1v08_m20c | extracted core | missed, pending |
+| pattern_margin, pattern_margin_mc (own, T1, F1) | at least 0.15 ns | no reset settles within 0.2 mV: -1; 2 of the 10 samples' operating points fail | every corner | extracted core | missed, pending |
+| pattern_edges (own) | at most 1 | 1 at every corner | | extracted core | met |
+| pattern_lost_edges (own) | at least 1 | 1 at tt and ff; 0 at ss | ss_1v08_m20c | extracted core | missed, pending |
+| pattern_current (own, T5) | at most 0.6 mA | 0.685 mA | tt | extracted core | missed, pending |
 | var_len_csrc (own, F3) | at most 50 mV | 204 to 245 mV | ff_1v32_85c | extracted core | missed, pending |
 | var_length (own) | at most 2 ps | 14.3 tt, 83.2 ss ps | ss_1v08_m20c | extracted core | missed, pending |
 
@@ -86,17 +87,21 @@ and tests/faults/dac_groups_crossed.patch (two groups' steering lines crossed in
 schematic, which the drawn core no longer matches). The verdicts of that run are SIGNOFF PASS
 for sc_core and, with every failing row in signoff/pending, SIGNOFF OPEN for stile_clock.
 
-The spec check took 31.3 minutes of wall time and 165.6 CPU-minutes (user time of the whole
-.ci/run, 8 cores, measured with /usr/bin/time on the clean clone).
+The whole .ci/run took 33.5 minutes of wall time and 205.6 CPU-minutes of user time on 8 cores
+(/usr/bin/time on the clean clone of 8bbe192), 3% over the 200 CPU-minutes that a 2-core
+machine needs; the largest shares are synth (about 91), the pattern bench (about 60) and var_len
+(about 43, at 2 ps steps). It stands in signoff/pending (ci_time).
 
 ## Two commands
 
 On a fresh machine of this project's kind (the `chip` image: ngspice 45 with d_cosim,
-Verilator, Icarus, the IHP SG13G2 kit in PDK_ROOT, and `signoff`):
+Verilator, Icarus, Magic, Netgen, KLayout, the IHP SG13G2 kit in PDK_ROOT, and `signoff`):
 
     make run            # the main job: the whole synthesizer on transistors at typical,
                         # word 116508 (180 MHz; WORD=... for another), printing its output
-                        # periods, its frequency error and the other synth figures
+                        # periods, its frequency error and the other synth figures; it
+                        # names the rows that do not apply at the word and exits 0 when
+                        # the others are met
     bash .ci/run        # the tests: installs what it uses, builds from source, runs
                         # `signoff run` on each configuration in signoff/, prints signoff/pending
 
@@ -169,7 +174,7 @@ Changes from the plan (architecture sections 1 to 3), each taken for a reason wr
 | sc_comp | 207.8 uA | 200 uA | comp_delay (icomp_ua), comparator branch run cd_fin2_tt |
 | sc_drv with OUT into 50 fF, L = 4 (200 MHz) | 266.7 uA | 150 uA | drv_tran (idrv_ua), CI run |
 | whole synthesizer at 200 MHz | 625.9 uA | 650 uA (specification) | synth, word 0 (row supply_current), CI run |
-| whole synthesizer, L = 4 with the code changing every cycle | 684.4 uA | 600 uA (own row) | pattern, CI run |
+| whole synthesizer, L = 4 with the code changing every cycle | 685.5 uA | 600 uA (own row) | pattern, CI run |
 
 sc_drv is over its budget: each of the 14 group lines toggles twice a cycle (at VAR and at
 OUTL/RST), which the budget did not count (notes/drv-current-budget.md).
