@@ -89,8 +89,8 @@ for sc_core and, with every failing row in signoff/pending, SIGNOFF OPEN for sti
 
 The whole .ci/run took 33.5 minutes of wall time and 205.6 CPU-minutes of user time on 8 cores
 (/usr/bin/time on the clean clone of 8bbe192), 3% over the 200 CPU-minutes that a 2-core
-machine needs; the largest shares are synth (about 91), the pattern bench (about 60) and var_len
-(about 43, at 2 ps steps). It stands in signoff/pending (ci_time).
+machine needs; the largest shares are synth (about 97), the pattern bench (about 45) and var_len
+(about 35, at 2 ps steps). It stands in signoff/pending (ci_time).
 
 ## Two commands
 
