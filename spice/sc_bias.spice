@@ -5,7 +5,7 @@ XPDN PD PDB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XPDP PD PDB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
 * low-voltage cascoded input: the pin is the cascode's gate, one IREF·R above the diode's
-* gate, so it sits near vgs + 0.15 v instead of two vgs; it stays biased in power-down, so
+* gate, so it sits one vgs and 0.25 v up instead of two vgs; it stays biased in power-down, so
 * the pin does not re-settle at wake-up (only iref flows, none from vdda)
 * 10 uA x 25 kohm = 0.25 v: the diode keeps about 0.2 v of vds, clear of triode, so the
 * copies' drains need not match it closely
@@ -17,8 +17,10 @@ XNREF nref vbnd VSSA VSSA sg13_lv_nmos w=2u l=1u
 
 * copies' gate line vbn: joined to the diode by pdb, grounded in power-down, so no copy
 * conducts while the diode stays biased (design review F2)
+* transmission gate: carries no dc current, so its size only sets how fast the line charges
 XTGN vbnd PDB VBN VSSA sg13_lv_nmos w=1u l=0.13u
 XTGP vbnd PD  VBN VDDA sg13_lv_pmos w=2u l=0.13u
+* pull-down: holds the line at vssa against the gates' leakage
 XNPD VBN PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 
 * vbp branch sink, 30 uA: three copies of the diode and of its cascode, gates on vbn and on

@@ -107,7 +107,7 @@ XSD6 DUMP S6 csc6 csc6 sg13_lv_pmos w=1u l=0.13u m=1
 * integrating capacitor: 1.5 ff/um2 and 40 af/um of edge give 0.900 pf; top plate on cap
 XCAP CAP VSSA cap_cmim w=24.44u l=24.44u
 
-* reset switch: w doubled so that a reset begun as late as the crossing still settles cap
-* within 0.1 lsb before the next var state: tau near 40 ps at slow, not 80 ps as at w = 10u
+* reset switch: r_on near 40 ohm at slow, tau near 40 ps with cap, half that of w = 10u, so the
+* half-state reset has room left when the crossing comes late
 XRST CAP RST VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=10
 .ends sc_core
