@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Figures of the pattern bench from pattern.dat, which benches/pattern.sp writes in $SIGNOFF_DIR.
 
-Prints margin_ns (least time from OUTL setting to the reset's deadline, defined in the deck),
-its parts on the worst cycle (cross_ns, outl_ns, deadline_ns from the cycle's opening edge;
-td_ns from the crossing to OUTL), settle_ns, rst_lag_ns, edges_per_cycle_max and
-edges_per_cycle_min; step_ps and step_err_pct from the L = 4 alternating cycles. A cycle
+Prints margin_ns (least time from OUTL setting to RST rising), its parts on the worst cycle
+(cross_ns, outl_ns, rst_ns from the cycle's opening edge; td_ns from the crossing to OUTL),
+rst_lag_ns (RST rising after the half state), reset_residue_mv (spread of CAP where RST
+releases it), edges_per_cycle_max and edges_per_cycle_min; step_ps and step_err_pct from the
+L = 4 alternating cycles. A cycle
 without an OUTL edge gets margin -1 ns; a code step whose cycles lost an edge is not printed,
 so its row fails. With SIGNOFF_PART = 1 the deck stops after the worst loop, and only the
 margin and the edges are printed.
@@ -15,9 +16,8 @@ import sys
 from waveforms import crossings, read
 
 T = 1.25e-9
-LSB_V = 0.2e-3
-OFF_STATES = 2
-START_STATES = 56
+OFF_STATES = 0
+START_STATES = 4
 CYCLES = [(3, 0), (4, 63), (5, 63)] * 2 + [(4, 0), (4, 63), (4, 0), (4, 63), (4, 0)] \
     + [(4, 21), (4, 42), (4, 63), (4, 0)]
 WORST_LOOP = 3
@@ -88,49 +88,30 @@ def main():
             "edges": edges,
         })
 
-    # reset level: CAP at the closing edge of the cycle with the longest reset, where the
-    # switch holds it against the DAC's 96 uA
-    timed = [c for c in cycles if c["rst_on"] is not None]
-    if not timed:
-        fail("no reset in any cycle")
-    longest = max(timed, key=lambda c: c["next"] - c["rst_on"])
-    level = value_at(time, cap, longest["next"])
-    print(f"reset_level_mv = {level * 1e3:.4f}")
-
-    settles = []
-    for c in timed:
-        last_out = None
-        for t, v in zip(time, cap):
-            if c["rst_on"] <= t <= c["next"] and abs(v - level) > LSB_V:
-                last_out = t
-        c["settled_at"] = last_out
-        if last_out is not None and last_out < c["next"] - 50e-12:
-            settles.append(last_out - c["rst_on"])
-    print(f"reset_settled_cycles = {len(settles)}")
-    print(f"reset_longest_ns = {(longest['next'] - longest['rst_on']) * 1e9:.4f}")
-    # no reset settled: the settling time is at least the longest reset, and the margin fails
-    t_settle = max(settles) if settles else None
-
-    lags = [c["rst_on"] - max(c["outl"], c["half"]) for c in timed
-            if c["outl"] is not None and c["half"] is not None]
-    if not lags:
-        fail("no cycle with both outl and a reset")
-    lag = max(lags)
-
+    # margin: OUTL must set before RST rises, since RST clears OUTL and holds it clear; an OUTL
+    # edge after RST's rise (inside OLR's lag) is late, so its margin is negative
     for c in cycles:
-        if c["outl"] is None or t_settle is None:
+        if c["outl"] is None or c["rst_on"] is None:
             c["margin"] = -1e-9
-            c["deadline"] = None
-            continue
-        c["deadline"] = c["next"] - t_settle - lag
-        c["margin"] = c["deadline"] - c["outl"]
+        else:
+            c["margin"] = c["rst_on"] - c["outl"]
+
+    lags = [c["rst_on"] - c["half"] for c in cycles if c["rst_on"] is not None and c["half"] is not None]
+    if not lags:
+        fail("no cycle with a reset and a half state")
+
+    # reset residue: CAP where RST releases it at the end of each cycle; its spread moves the
+    # next edges by spread / slope
+    residue = [value_at(time, cap, c["rst_off"]) for c in cycles if c["rst_off"] is not None]
+    if len(residue) < len(cycles):
+        fail("a cycle without a reset release")
 
     for n, c in enumerate(cycles):
         def ns(key):
             return "none" if c.get(key) is None else f"{(c[key] - c['open']) * 1e9:.4f}"
         print(f"cycle {n} (L {c['L']}, p {c['p']}): cross {ns('cross')} ns, outl {ns('outl')} ns, "
-              f"rst {ns('rst_on')} ns, settled {ns('settled_at')} ns, next {ns('next')} ns, "
-              f"margin {c['margin'] * 1e9:.4f} ns, edges {len(c['edges'])}")
+              f"rst {ns('rst_on')} ns, next {ns('next')} ns, margin {c['margin'] * 1e9:.4f} ns, "
+              f"edges {len(c['edges'])}")
 
     worst = min(cycles, key=lambda c: (c["margin"], c["outl"] is not None))
     print(f"worst cycle: L {worst['L']}, p {worst['p']}")
@@ -140,11 +121,9 @@ def main():
             print(f"cross_ns = {(worst['cross'] - worst['open']) * 1e9:.4f}")
             print(f"td_ns = {(worst['outl'] - worst['cross']) * 1e9:.4f}")
         print(f"outl_ns = {(worst['outl'] - worst['open']) * 1e9:.4f}")
-        if worst["deadline"] is not None:
-            print(f"deadline_ns = {(worst['deadline'] - worst['open']) * 1e9:.4f}")
-    if t_settle is not None:
-        print(f"settle_ns = {t_settle * 1e9:.4f}")
-    print(f"rst_lag_ns = {lag * 1e9:.4f}")
+        print(f"rst_ns = {(worst['rst_on'] - worst['open']) * 1e9:.4f}")
+    print(f"rst_lag_ns = {max(lags) * 1e9:.4f}")
+    print(f"reset_residue_mv = {(max(residue) - min(residue)) * 1e3:.4f}")
 
     counts = [len(c["edges"]) for c in cycles]
     print(f"edges_per_cycle_max = {max(counts)}")
