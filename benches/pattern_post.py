@@ -3,8 +3,8 @@
 
 Prints margin_ns (least time from OUTL setting to RST rising), its parts on the worst cycle
 (cross_ns, outl_ns, rst_ns from the cycle's opening edge; td_ns from the crossing to OUTL),
-rst_lag_ns (RST rising after the half state), reset_residue_mv (spread of CAP where RST
-releases it), edges_per_cycle_max and edges_per_cycle_min; step_ps and step_err_pct from the
+rst_lag_ns (RST rising after the half state), reset_residue_mv (spread of CAP 0.1 ns after
+RST releases it), edges_per_cycle_max and edges_per_cycle_min; step_ps and step_err_pct from the
 L = 4 alternating cycles. A cycle
 without an OUTL edge gets margin -1 ns; a code step whose cycles lost an edge is not printed,
 so its row fails. With SIGNOFF_PART = 1 the deck stops after the worst loop, and only the
@@ -100,9 +100,9 @@ def main():
     if not lags:
         fail("no cycle with a reset and a half state")
 
-    # reset residue: CAP where RST releases it at the end of each cycle; its spread moves the
-    # next edges by spread / slope
-    residue = [value_at(time, cap, c["rst_off"]) for c in cycles if c["rst_off"] is not None]
+    # reset residue: CAP 0.1 ns after RST releases it at the end of each cycle (RST's edge has
+    # passed, every group is on CAP); its spread moves the next edges by spread / slope
+    residue = [value_at(time, cap, c["rst_off"] + 0.1e-9) for c in cycles if c["rst_off"] is not None]
     if len(residue) < len(cycles):
         fail("a cycle without a reset release")
 

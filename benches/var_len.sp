@@ -3,10 +3,14 @@
 * 0.10 V by a source and sc_core's RST pin is on VSSA (reset switch always open), so the
 * source's current is the DAC's current into CAP; OUTL never sets (CMP held low), so all 64
 * units are on CAP except in the VAR state, where the groups with K_g = 0 and X are on DUMP.
-* Sequence (sequencer one state ahead, inputs change 0.1 ns after CLK rising): two states
-* powered down, a start count of 64 states (VARI = LASTI = 1, K = 0), long enough for the
-* unit current to settle within 0.01% (it is a ratio of charges), a lead-in state (VARI = 0,
-* LASTI = 1), then five cycles of L = 4 with K = 0, 63, 0, 63, 0.
+* Sequence (sequencer one state ahead, inputs change 0.1 ns after CLK rising): four states of
+* start count (VARI = LASTI = 1, K = 0), a lead-in state (VARI = 0, LASTI = 1), then five
+* cycles of L = 4 with K = 0, 63, 0, 63, 0. The operating point is the start count's own
+* settled state (PDBI, VARI, LASTI high at t = 0), so the unit current starts settled; the
+* flops' slaves and the K latches hold while CLK is low and VAR high, so .ic gives them
+* VAR = LAST = PDB = 1 (slave node s = Q) and K = 0 (latch node n = NOT K).
+* .ic holds them through the operating point (.nodeset did not: the slaves fell to 0) and takes
+* no parameter, so a high is 1.0 V, a logic high at every corner.
 * Window: from 0.4 ns before the cycle's opening CLK edge to 2.0 ns after the VAR state's
 * closing edge (CLK 50% points): the lines reach the switches 0.6 ns (tt) to 1.1 ns (ss)
 * after the edge and the steering pairs' common sources give their charge back to CAP over
@@ -36,22 +40,23 @@ Vclks CLKs 0 pulse(0 {vdd} 0.3n 50p 50p 575p 1.25n)
 Rclk CLKs CLK 50
 
 * sequencer outputs (PWL made from the state list in the title comment)
-Vpdbi PDBIs 0 pwl(0.000n 0 1.650n 0 1.700n {vdd})
+Vpdbi PDBIs 0 pwl(0.000n {vdd})
 Rpdbi PDBIs PDBI 1k
 Cpdbi PDBI 0 5f
-Vvari VARIs 0 pwl(0.000n {vdd} 81.650n {vdd} 81.700n 0 82.900n 0 82.950n {vdd} 84.150n {vdd} 84.200n 0
-+ 87.900n 0 87.950n {vdd} 89.150n {vdd} 89.200n 0 92.900n 0 92.950n {vdd} 94.150n {vdd} 94.200n 0
-+ 97.900n 0 97.950n {vdd} 99.150n {vdd} 99.200n 0 102.900n 0 102.950n {vdd} 104.150n {vdd} 104.200n 0)
+Vvari VARIs 0 pwl(0.000n {vdd} 4.150n {vdd} 4.200n 0 5.400n 0 5.450n {vdd} 6.650n {vdd} 6.700n 0
++ 10.400n 0 10.450n {vdd} 11.650n {vdd} 11.700n 0 15.400n 0 15.450n {vdd} 16.650n {vdd}
++ 16.700n 0 20.400n 0 20.450n {vdd} 21.650n {vdd} 21.700n 0 25.400n 0 25.450n {vdd}
++ 26.650n {vdd} 26.700n 0)
 Rvari VARIs VARI 1k
 Cvari VARI 0 5f
-Vlasti LASTIs 0 pwl(0.000n {vdd} 82.900n {vdd} 82.950n 0 86.650n 0 86.700n {vdd} 87.900n {vdd} 87.950n 0
-+ 91.650n 0 91.700n {vdd} 92.900n {vdd} 92.950n 0 96.650n 0 96.700n {vdd} 97.900n {vdd} 97.950n 0
-+ 101.650n 0 101.700n {vdd} 102.900n {vdd} 102.950n 0 106.650n 0 106.700n {vdd})
+Vlasti LASTIs 0 pwl(0.000n {vdd} 5.400n {vdd} 5.450n 0 9.150n 0 9.200n {vdd} 10.400n {vdd} 10.450n 0
++ 14.150n 0 14.200n {vdd} 15.400n {vdd} 15.450n 0 19.150n 0 19.200n {vdd} 20.400n {vdd}
++ 20.450n 0 24.150n 0 24.200n {vdd} 25.400n {vdd} 25.450n 0 29.150n 0 29.200n {vdd})
 Rlasti LASTIs LASTI 1k
 Clasti LASTI 0 5f
 * K = 0 or 63: one source, each line through its own 1 kOhm and 5 fF
-Vk Ks 0 pwl(0.000n 0 87.900n 0 87.950n {vdd} 92.900n {vdd} 92.950n 0 97.900n 0 97.950n {vdd}
-+ 102.900n {vdd} 102.950n 0)
+Vk Ks 0 pwl(0.000n 0 10.400n 0 10.450n {vdd} 15.400n {vdd} 15.450n 0 20.400n 0 20.450n {vdd}
++ 25.400n {vdd} 25.450n 0)
 Rk0 Ks K0 1k
 Ck0 K0 0 5f
 Rk1 Ks K1 1k
@@ -82,24 +87,27 @@ Vvref VREF 0 0.190
 * OUT into its 50 fF
 Cout OUT 0 50f
 
+.ic v(xdrv.xfv.s)=1.0 v(xdrv.xfv.sb)=0 v(xdrv.xfl.s)=1.0 v(xdrv.xfl.sb)=0
++ v(xdrv.xfp.s)=1.0 v(xdrv.xfp.sb)=0 v(xdrv.xk5.n)=1.0 v(xdrv.xk4.n)=1.0 v(xdrv.xk3.n)=1.0
++ v(xdrv.xk2.n)=1.0 v(xdrv.xk1.n)=1.0 v(xdrv.xk0.n)=1.0
 .save v(VDDA) v(CLK) i(Vcap) v(xcore.csc0) v(xcore.csc1) v(xcore.csc2) v(xcore.csc3)
 + v(xcore.csc4) v(xcore.csc5) v(xcore.csc6)
 .control
 * time step at most 2 ps: the charges are compared to 0.1 fC (1 ps of 63 units)
-tran 2p 107.5n 0 2p
+tran 2p 30n 0 2p
 * CLK 50% points: opening and closing edges of the VAR state of cycles 2, 3, 4; the last
 * state of cycles 2 and 3
 let vhalf = v(VDDA)[0]/2
-meas tran to2_s when v(CLK)=$&vhalf rise=1 td=94.0n
-meas tran tc2_s when v(CLK)=$&vhalf rise=1 td=95.2n
-meas tran to3_s when v(CLK)=$&vhalf rise=1 td=99.0n
-meas tran tc3_s when v(CLK)=$&vhalf rise=1 td=100.2n
-meas tran to4_s when v(CLK)=$&vhalf rise=1 td=104.0n
-meas tran tc4_s when v(CLK)=$&vhalf rise=1 td=105.2n
-meas tran s2a_s when v(CLK)=$&vhalf rise=1 td=97.7n
-meas tran s2b_s when v(CLK)=$&vhalf rise=1 td=98.9n
-meas tran s3a_s when v(CLK)=$&vhalf rise=1 td=102.7n
-meas tran s3b_s when v(CLK)=$&vhalf rise=1 td=103.9n
+meas tran to2_s when v(CLK)=$&vhalf rise=1 td=16.5n
+meas tran tc2_s when v(CLK)=$&vhalf rise=1 td=17.7n
+meas tran to3_s when v(CLK)=$&vhalf rise=1 td=21.5n
+meas tran tc3_s when v(CLK)=$&vhalf rise=1 td=22.7n
+meas tran to4_s when v(CLK)=$&vhalf rise=1 td=26.5n
+meas tran tc4_s when v(CLK)=$&vhalf rise=1 td=27.7n
+meas tran s2a_s when v(CLK)=$&vhalf rise=1 td=20.2n
+meas tran s2b_s when v(CLK)=$&vhalf rise=1 td=21.4n
+meas tran s3a_s when v(CLK)=$&vhalf rise=1 td=25.2n
+meas tran s3b_s when v(CLK)=$&vhalf rise=1 td=26.4n
 let w2a = to2_s - 0.4e-9
 let w2b = tc2_s + 2.0e-9
 let w3a = to3_s - 0.4e-9
