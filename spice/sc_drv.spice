@@ -1,22 +1,4 @@
-* sc_drv: digital driver of stile-clock, transistor level (first cut, typical).
-* Retimes VARI, LASTI, PDBI on CLK rising (three static master-slave flops behind a
-* glitch-free clock gate), latches K5..K0 while VAR is high, makes the group gates
-* S_g = (K_g OR NOT VAR) AND NOT OUTL, S6 = NOT VAR AND NOT OUTL, SB_g = NOT S_g,
-* RST = NOT PDB OR (LAST AND NOT CLK) OR (VAR AND LAST), the reset-dominant OUTL latch
-* (CMP sets; RST, VAR or the VAR flop's master clears) and OUT: a self-timed pulse that rises on OUTL rising and falls
-* a fixed delay later (about 2 ns at tt), independent of RST and CLK.
-* Ports: VDDA VSSA supply; CLK 800 MHz state clock; PDBI, VARI, LASTI, K5..K0 from the
-*   sequencer (one state ahead); CMP from sc_comp; S6..S0, SB6..SB0 to sc_core (steering
-*   pair gates: drv_tran assumes w = 2^g x 0.5u, l = 0.13u a line, X as 0.5u; sc_core's
-*   real load is w = 2^g x 1u a line, X 1u, plus 6 fF of wire, as var_len and synth see it);
-*   RST to the sc_core reset switch; PDB to sc_bias, sc_vref, sc_comp; OUT (50 fF).
-* Clock gate: gclk = CLK AND enl, enl = (PDBI OR PDB) latched while CLK is low (TSPC
-*   latch clocked by CLK alone). In power-down no internal node toggles: only gates that
-*   CLK drives directly do.
-* Current (drv_tran, L = 4 at 800 MHz, i.e. 200 MHz out; CI run): 266.7 uA at tt_1v20_27c,
-*   231.1 at ss_1v08_m20c, 315.8 at ff_1v32_85c, over the 150 uA of architecture.md section 4
-*   (the 14 group lines toggle twice a cycle: at VAR and at OUTL/RST); power-down with CLK
-*   running: 0.067 uA at tt, 0.50 uA at ff_1v32_85c.
+* sc_drv: retiming flops, K latches, the OUTL latch, the group lines, RST and the OUT pulse
 
 * --- cells (private to sc_drv) ---
 * inverters: x1 = P 0.6u / N 0.3u (P/N 2:1 for about equal rise and fall)
@@ -83,7 +65,7 @@ Xqb  s  QB VDDA VSSA drv_inv2
 * VAR falling on VAR falling) come near the same delay after CLK: the trim of the VAR length,
 * set with var_len's first window; with the corrected window var_len reads T - 20.4 ps at
 * tt_1v20_27c and T - 7.7 ps at ff_1v32_85c (notes/drv-var-length-gain.md)
-.subckt drv_dffv D C CB Q QB MQ VDDA VSSA
+.subckt drv_dffv D C CB Q QB MQ MQB VDDA VSSA
 Xi   D  di VDDA VSSA drv_inv1
 Xtm  di m  CB C VDDA VSSA drv_tg
 Xim  m  mb VDDA VSSA drv_inv1
@@ -99,8 +81,8 @@ XMqbp QB s  VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 XMqbn QB s  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 * MQ: the master's content (the D that the next rising edge passes), buffered off mb by a
 * minimum inverter pair so that the slave's timing hardly sees it
-Xmq1 mb  mqb VDDA VSSA drv_inv1
-Xmq2 mqb MQ  VDDA VSSA drv_inv1
+Xmq1 mb  MQB VDDA VSSA drv_inv1
+Xmq2 MQB MQ  VDDA VSSA drv_inv1
 .ends drv_dffv
 * K latch: transparent while G low (GB high), holds while G high; KO = D, KOB = NOT D
 .subckt drv_latk D G GB KO KOB VDDA VSSA
@@ -153,7 +135,7 @@ Xgn   enlc CLK gclkb VDDA VSSA drv_nand2
 Xgi   gclkb gclk VDDA VSSA drv_inv2
 
 * --- retiming flops ---
-Xfv   VARI  gclk gclkb var0  varb0  varm VDDA VSSA drv_dffv
+Xfv   VARI  gclk gclkb var0  varb0  varm varmb VDDA VSSA drv_dffv
 Xfl   LASTI gclk gclkb last  lastb  VDDA VSSA drv_dff
 Xfp   PDBI  gclk gclkb PDB   pd     VDDA VSSA drv_dff
 * VAR and VARB with overlap: VAR = NAND(QB, NOT Q), VARB = NAND(Q, NOT QB), so each rises
@@ -185,33 +167,43 @@ Xk2 K2 var varb k2 kb2 VDDA VSSA drv_latk
 Xk1 K1 var varb k1 kb1 VDDA VSSA drv_latk
 Xk0 K0 var varb k0 kb0 VDDA VSSA drv_latk
 
-* --- OUTL: reset-dominant set/reset latch, n1 = NOT(CMP OR OUTL), OUTL = NOT(n1 OR OLR) ---
+* --- OUTL: reset-dominant set/reset latch, n1 = NOT(olrb AND (CMP OR OUTL)), OUTL = NOT n1 ---
 * OLR = RST OR VAR OR VARM clears OUTL from the middle of the last state to the end of the
 * VAR state. VARM (the VAR flop's master, high from the clock's fall in the last state) covers
 * the gap between RST falling on the clock edge and VAR rising a clock-to-Q later: CMP is
-* still coming back from the last crossing then (it falls about 0.6 ns after CAP is reset),
-* and the crossing never falls in the VAR state (architecture section 1 window), so no edge is
-* lost. Nothing of OLR is on the set path.
-* OLR's NOR3: x1 with the three series PMOS at 1.2u (4 x the NMOS); off the set path, so no
-* speed is asked of it beyond clearing OUTL within the half state of RST
+* still coming back from the last crossing then, and the crossing never falls in the VAR
+* state (architecture section 1 window), so no edge is lost.
+* olr's nor3: NMOS 0.6u, it drives the latch's reset pair (3.6u) directly
 XMr1a rx1  RST  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMr1b rx2  var  rx1  VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMr1c olrb varm rx2  VDDA sg13_lv_pmos w=1.2u l=0.13u
-XMr1d olrb RST  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMr1e olrb var  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMr1f olrb varm VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-Xolr  olrb olr  VDDA VSSA drv_inv2
-* sized for speed (t_d budget): CMP pull-down 1.2u; OUTL drives only the latch, the edge
-* detector and two buffers; the 14 group gates hang on the buffers
-XMo1a n1x  CMP  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
-XMo1b n1   outl n1x  VDDA sg13_lv_pmos w=1.2u l=0.13u
-XMo1c n1   CMP  VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
-XMo1d n1   outl VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMo2a olx  olr  VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
-XMo2b outl n1   olx  VDDA sg13_lv_pmos w=2.4u l=0.13u
-XMo2c outl n1   VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMo2d outl olr  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
-Xo3   outl  outlb  VDDA VSSA drv_inv2
+XMr1d olrb RST  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMr1e olrb var  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMr1f olrb varm VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+* the reset gates the set in n1's NMOS stack, so OUTL rises through one PMOS, not a stack:
+* set path CMP 1.8u over olrb 2.4u (its node sits at VSSA), CMP's load 2.4u as before
+XMo1a n1x  CMP  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMo1b n1   outl n1x  VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMo1r n1   olrb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMo1c n1   CMP  n1y  VSSA sg13_lv_nmos w=1.8u l=0.13u
+XMo1d n1   outl n1y  VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMo1e n1y  olrb VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u
+* OUTL rises through 2.4u (the set), falls through 0.6u (the reset, a half state to do it)
+XMo2p outl n1   VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XMo2n outl n1   VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+* groups back to CAP from the clock's fall in the last state, held by VARM (the VAR flop's
+* master, high to the VAR state's clock fall): outlb = NOT(OUTL AND NOT VARM AND (LASTB OR CLK)),
+* so the lines settle on CAP before the release without waiting for OLR to clear OUTL, and
+* RST's buffer carries no added load. CLK next to the output in the PMOS stack (1.8u, the
+* early edge); the set to DUMP goes down three NMOS (1.2u), off the timed path
+XMo3p1 o3y   lastb VDDA VDDA sg13_lv_pmos w=1.8u l=0.13u
+XMo3p2 outlb CLK   o3y  VDDA sg13_lv_pmos w=1.8u l=0.13u
+XMo3p3 outlb varmb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMo3p4 outlb outl  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMo3n1 outlb outl  o3x  VSSA sg13_lv_nmos w=1.2u l=0.13u
+XMo3n2 o3x   varmb o3z  VSSA sg13_lv_nmos w=1.2u l=0.13u
+XMo3n3 o3z   lastb VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
+XMo3n4 o3z   CLK   VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
 Xo4   outlb outlg  VDDA VSSA drv_inv4
 Xo5   outlb outlbi VDDA VSSA drv_inv1
 Xo6   outlbi outlbg VDDA VSSA drv_inv4
@@ -326,21 +318,31 @@ XMdb6 VDDA SB6 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 Xe1   outl e1 VDDA VSSA drv_invw
 Xe2   e1   e2 VDDA VSSA drv_invw
 Xe3   e2   e3 VDDA VSSA drv_invw
-* setb = NOT(OUTL AND e3 AND rpb): no set while the reset is active (reset dominant)
-Xes   outl e3 rpb setb VDDA VSSA drv_nand3
+* setb = NOT(OUTL AND e3 AND rpb AND olrb): no set while the delay's reset or OLR is active,
+* so an OUTL set after RST has risen makes no OUT edge in the next cycle
+XMesp1 setb outl VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMesp2 setb e3   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMesp3 setb rpb  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMesp4 setb olrb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMesn1 setb outl es1  VSSA sg13_lv_nmos w=0.9u l=0.13u
+XMesn2 es1  e3   es2  VSSA sg13_lv_nmos w=1.2u l=0.13u
+XMesn3 es2  rpb  es3  VSSA sg13_lv_nmos w=1.2u l=0.13u
+XMesn4 es3  olrb VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
 * NAND set/reset latch: p = NOT(setb AND pb), pb = NOT(p AND rpb)
 Xp1   setb pb p  VDDA VSSA drv_nand2
 Xp2   rpb  p  pb VDDA VSSA drv_nand2
-* delay: while p is high, cd charges through a weak PMOS (0.15u/0.5u, gate at VSSA, a few uA)
-* into 20 fF of MIM; while p is low an NMOS empties it at once (re-armed within 0.1 ns)
-XMdc  cd1 pb   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+* delay: while p is high or PDB low, cd charges through a weak PMOS (0.15u/0.5u, gate at
+* VSSA, a few uA) into 20 fF of MIM; while p is low and PDB high an NMOS empties it at once
+* (re-armed within 0.1 ns). dn = NOT(p OR NOT PDB): in power-down the delay reads done, so
+* rpb holds the pulse latch reset and OUT low from the operating point on, while a pulse
+* begun before PDB falls already has dn low and ends whole by its own delay
+Xdn   p    pd  dn VDDA VSSA drv_nor2
+XMdc  cd1 dn   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XMdw  cd  VSSA cd1  VDDA sg13_lv_pmos w=0.15u l=0.5u
-XMdr  cd  pb   VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMdr  cd  dn   VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 XCd   cd  VSSA cap_cmim w=3.65u l=3.65u
 Xd1   cd  db   VDDA VSSA drv_inv1
-* reset of p, active low: rpb = db (done = cd past the threshold, db low). Not reset by
-* PDB: a pulse begun in the last cycle before disable ends whole (no runt); in power-down
-* RST holds OUTL low, so no pulse starts
+* reset of p, active low: rpb = db (done = cd past the threshold, db low)
 Xd2   db  rpn VDDA VSSA drv_inv1
 Xd3   rpn rpb VDDA VSSA drv_inv1
 * OUT buffer: 50 fF
