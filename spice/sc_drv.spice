@@ -31,14 +31,6 @@ XMpb Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMna Y A x VSSA sg13_lv_nmos w=0.6u l=0.13u
 XMnb x B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 .ends drv_nand2
-.subckt drv_nand3 A B C Y VDDA VSSA
-XMpa Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XMpb Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XMpc Y C VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XMna Y A x VSSA sg13_lv_nmos w=0.9u l=0.13u
-XMnb x B z VSSA sg13_lv_nmos w=0.9u l=0.13u
-XMnc z C VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
-.ends drv_nand3
 .subckt drv_nor2 A B Y VDDA VSSA
 * B is the input next to the output in the PMOS stack
 XMpa x A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
@@ -80,7 +72,7 @@ XMqn  Q  sb VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
 XMqbp QB s  VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 XMqbn QB s  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 * MQ: the master's content (the D that the next rising edge passes), buffered off mb by a
-* minimum inverter pair so that the slave's timing hardly sees it
+* minimum inverter pair so that the slave's timing hardly sees it; MQB between them
 Xmq1 mb  MQB VDDA VSSA drv_inv1
 Xmq2 MQB MQ  VDDA VSSA drv_inv1
 .ends drv_dffv
@@ -173,12 +165,14 @@ Xk0 K0 var varb k0 kb0 VDDA VSSA drv_latk
 * the gap between RST falling on the clock edge and VAR rising a clock-to-Q later: CMP is
 * still coming back from the last crossing then, and the crossing never falls in the VAR
 * state (architecture section 1 window), so no edge is lost.
-* olr's nor3: NMOS 0.6u, it drives the latch's reset pair (3.6u) directly
+* olr's nor3 drives the latch's reset pair (3.0u) and setb directly: VARM's NMOS 0.6u, RST's
+* 0.3u (RST's load as before); VAR's 0.15u, as a load on VAR it trims the VAR length (0.3u
+* -0.6 ps at tt and -1.1 ps at ss, 0.6u -1.7 ps at tt)
 XMr1a rx1  RST  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMr1b rx2  var  rx1  VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMr1c olrb varm rx2  VDDA sg13_lv_pmos w=1.2u l=0.13u
-XMr1d olrb RST  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMr1e olrb var  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMr1d olrb RST  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMr1e olrb var  VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XMr1f olrb varm VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 * the reset gates the set in n1's NMOS stack, so OUTL rises through one PMOS, not a stack:
 * set path CMP 1.8u over olrb 2.4u (its node sits at VSSA), CMP's load 2.4u as before
