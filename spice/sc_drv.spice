@@ -326,7 +326,7 @@ XMesn4 es3  olrb VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u
 Xp1   setb pb p  VDDA VSSA drv_nand2
 Xp2   rpb  p  pb VDDA VSSA drv_nand2
 * delay: while p is high or PDB low, cd charges through a weak PMOS (0.15u/0.5u, gate at
-* VSSA, a few uA) into 20 fF of MIM; while p is low and PDB high an NMOS empties it at once
+* VSSA, a few uA) into 17.5 fF of MIM; while p is low and PDB high an NMOS empties it at once
 * (re-armed within 0.1 ns). dn = NOT(p OR NOT PDB): in power-down the delay reads done, so
 * rpb holds the pulse latch reset and OUT low from the operating point on, while a pulse
 * begun before PDB falls already has dn low and ends whole by its own delay
@@ -334,7 +334,8 @@ Xdn   p    pd  dn VDDA VSSA drv_nor2
 XMdc  cd1 dn   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XMdw  cd  VSSA cd1  VDDA sg13_lv_pmos w=0.15u l=0.5u
 XMdr  cd  dn   VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
-XCd   cd  VSSA cap_cmim w=3.65u l=3.65u
+* 17.5 fF: high 1.86 ns at tt, 1.39 at ff; low 1.56 ns at ss_1v08_85c, where the pulse is longest
+XCd   cd  VSSA cap_cmim w=3.41u l=3.41u
 Xd1   cd  db   VDDA VSSA drv_inv1
 * reset of p, active low: rpb = db (done = cd past the threshold, db low)
 Xd2   db  rpn VDDA VSSA drv_inv1

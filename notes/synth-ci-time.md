@@ -30,3 +30,28 @@ moves fout_err_ppm by 29 ppm and is refused. wakeup_cycles moves by one whole cy
 one early period sits at the 1% line, so the count is a threshold, not a drift (limit 20).
 The user times measured on this machine vary by 20% with the other jobs running, so the
 saving is read from the time points: 22% fewer at 15 ps, and KLU's 10% on top.
+
+## pattern and var_len over 200 CPU-minutes
+
+**Seen.** The clean-clone CI run of 8bbe192 took 205.6 CPU-minutes, 3% over the 200 that a
+two-core machine allows: synth about 97, pattern about 45, var_len about 35.
+
+**Cause.** Both decks spent most of their time settling. pattern ran 70 ns of start count
+after a powered-down operating point before its first measured cycle (V_REF settles within
+0.5% 65 ns after PDB at slow), and its ten mismatch samples ran 90 ns each for 23 ns of
+cycles; var_len ran 82 ns of power-up and start count at 2 ps steps for 25 ns of cycles.
+
+**Fix.** Each deck takes its operating point in the start count itself: PDBI, VARI and LASTI
+high at t = 0, so the IREF pin, the bias lines and V_REF start settled, and nothing else
+moves in the start count (CAP held at 0 V, the DAC off CAP). The flops' slaves and the K
+latches hold while CLK is low, so .ic gives them the start count's state (VAR = LAST =
+PDB = 1, K = 0); .nodeset did not hold them (the slaves came out at 0, V_REF at 0 V). Four
+start states and the lead-in then open the first cycle. pattern runs 83 ns (part = 1:
+22.5 ns), var_len 30 ns.
+
+**After.** Same figures to within the solver's step: pattern at tt_1v20_27c margin_ns 0.2674
+(0.27 before), step_err_pct 1.3594 (1.36), iavdd_ma 0.6855 (0.685), build/pn_tt; at
+ss_1v08_m20c the first (3, 0) crossing 2.8696 ns after its clock edge, 2.869 ns before
+(build/pn_ss, build/pa_ss). var_len var_err_ps -26.51 at tt against -26.81 from the old deck
+in a worktree of 9fa135c (build/vl_tt_old there), -82.94 at ss against 83.2 in magnitude
+(CI run). The CPU time of the whole .ci/run is in the README.
