@@ -59,8 +59,9 @@ OUT 0.35 ns after the next cycle's edge: two edges in that cycle. (c) The NOR3's
 0.6u: var_err_ps -27.50 at tt (build/vlq_cur); at 0.3u -26.38 at tt (vlq_vA) but -83.47 at
 ss (vlq_ss7), worse than before; 0.15u is taken.
 
-**Open.** At ss_1v08_85c the pulse is 3.77 ns long, so out_low_min_ns reads 1.20 against
-1.5 (build/dtx_9): the delay's weak PMOS is slowest hot. The earlier reading there (6.58 ns)
-paired the wrong edges. A 17.5 fF delay capacitor would bring it to about 3.35 ns (low
-1.65 ns) and ff_1v32_85c to about 1.37 ns; not made here, since it moves the datasheet's
-2 ns width.
+**Low time at ss_1v08_85c.** With the power-up fix the pulse there read 3.77 ns long, so
+out_low_min_ns was 1.20 against 1.5 (build/dtx_9 of drv5): the delay's weak PMOS is slowest
+hot. The earlier reading there (6.58 ns) paired the wrong edges. The delay capacitor went from
+20 to 17.5 fF: drv_tran out_high_min_ns / out_low_min_ns 3.417 / 1.557 at ss_1v08_85c
+(build/dtx of main), 1.864 / 3.116 at tt, 2.970 / 2.009 at ss_1v08_m20c, 1.390 / 3.590 at
+ff_1v32_85c (build/dt_CORNER of main).
