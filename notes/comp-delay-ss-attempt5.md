@@ -95,6 +95,10 @@ lower gain: -0.77 / -5.07 / -12.58 mV at ss / tt / ff against -0.18 / -2.66 / -9
 and the mirror's level does not; at ff the comparator decides about 25 ps sooner before the
 crossing than it did.
 
+The whole pattern (15 cycles) with the committed file: at tt margin_ns 0.468, code_step
+1.22 %, 0.651 mA (build/pa_full_tt); at ff margin_ns 0.970, code_step 0.34 %, 0.745 mA
+(build/pa_full_ff). The last CI run, on the older pattern deck, gave 1.36 % and 0.22 %.
+
 The offset sigma is a 20-sample estimate and moves with the draw: with the dummies listed
 before the output stage, the same seeds give its devices other values and the sigma reads
 3.16 mV (build/co_fin2); listed last, 2.264387 mV against 2.264386 mV without them
