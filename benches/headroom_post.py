@@ -4,15 +4,15 @@
 PSP103 reports vds and vdss (the drain saturation voltage) as magnitudes for both polarities;
 vsat = vds - vdss is the margin. Prints every DAC (xcore) and comparator (xcomp) device, and
 sat_margin_min_mv over those that must stay saturated in the constant ramp: the unit sources,
-cascodes and CAP-side steering switches of sc_core, and the comparator's bias, its three
-tails and the pairs of its two resistor-loaded stages (the output stage has switched at this
-point and is not judged). Exits non-zero if a device is missing or a value can't be read.
+cascodes and CAP-side steering switches of sc_core, and the comparator's bias, its two tails
+and its resistor-loaded input pair (the output pair and mirror have switched at this point
+and are not judged). Exits non-zero if a device is missing or a value can't be read.
 """
 import os
 import re
 import sys
 
-MUST = re.compile(r"^xcore\.(xu\d+_\d+|xc\d|xsc\d)\.|^xcomp\.(xmbn|xmbp|xmt1|xm1a|xm1b|xmt2|xm2a|xm2b|xmt3)\.")
+MUST = re.compile(r"^xcore\.(xu\d+_\d+|xc\d|xsc\d)\.|^xcomp\.(xmbn|xmbp|xmt1|xm1a|xm1b|xmt2)\.")
 
 
 def main():
@@ -42,8 +42,9 @@ def main():
     judged = [name for name in table if MUST.match(name + ".")]
     if len([n for n in judged if n.startswith("xcore.xu")]) != 64:
         sys.exit(f"headroom_post: found {len([n for n in judged if n.startswith('xcore.xu')])} DAC unit sources, not 64")
-    if not any(n.startswith("xcomp.") for n in judged):
-        sys.exit("headroom_post: no comparator device found")
+    for name in ("xcomp.xmbn", "xcomp.xmbp", "xcomp.xmt1", "xcomp.xm1a", "xcomp.xm1b", "xcomp.xmt2"):
+        if name not in judged:
+            sys.exit(f"headroom_post: comparator device {name} not found")
     for name in sorted(table):
         v = table[name]
         mark = "judged" if name in judged else "not judged (switch or logic)"
