@@ -43,6 +43,23 @@ doubled switch (branch fix). pattern at ss_1v08_m20c: the (5, 63) crossing came 
 (4, 63) and (4, 42) still lost their edges; synth at ss, word 86016: edges lost, rst_margin_ns
 0.031 (build/fp_ss, build/fs_ss of that tree). Not taken.
 
-**Open.** The slow corner needs about 0.5 ns more: the comparator at its budget (0.40 ns, a
-0.46 ns share), and a driver whose groups are back on CAP before the release at slow (about
-0.35 ns). Both are listed in signoff/pending with their figures.
+**Attempt 5, a two-stage comparator, a one-gate OUTL set and groups back from the clock's
+fall.** sc_comp loses its second resistor-loaded stage (180 ps at ss for a gain of 1.65) and
+drives the output pair from the first (notes/comp-delay-ss-attempt5.md): comp_delay td_ns
+0.695 ss, 0.488 tt, 0.299 ff (0.838, 0.654, 0.475 before), offset sigma 2.26 mV, 189 uA. sc_drv
+sets OUTL through one PMOS (CMP to OUTL 114 ps at ss, 148 before) and returns the groups to
+CAP from the clock's fall, so they are on CAP before RST releases it after a late crossing
+(notes/drv-set-return-powerup.md). sc_bias wakes in 12.5 to 12.9 ns
+(notes/bias-wake-pin-charge.md). pattern, whole deck, on the merged blocks (build/m_pa_CORNER):
+margin_ns -0.037 at ss_1v08_m20c, the first (3, 0) cycle after the lead-in, whose edge is lost;
+every later cycle keeps its edge, (3, 0) by 0.021 ns and (4, 63) by 0.069 to 0.120 ns. At tt
+0.495, at ff 0.994 ns. Taken: every figure at tt and ff is better, and the slow corner is
+0.19 ns short of the row instead of lost at three cycles. The code step at ss reads 8.2%:
+the VAR length, 83 ps short at ss (var_len), not the window.
+
+**Open.** The slow corner needs about 0.19 ns more for the row's 0.15 ns of margin on the first
+(3, 0) cycle: in place at ss the crossing comes 2.83 ns after the clock edge and OUTL 0.665 ns
+after it, against RST at 3.455 ns. The comparator's output stage is what is left
+(notes/comp-delay-ss-attempt5.md); V_REF cannot go lower, since at ff the (3, 0) crossing
+comes about 0.29 ns after X returns to CAP (X's return read in build/pa_ff, before the merge;
+the VAR path did not change) and the comparator now trips 12.6 mV early there.
