@@ -2,7 +2,7 @@ powerdown: stile-clock disabled (EN low, so the sequencer holds PDBI, VARI, LAST
 * The sequencer's outputs while disabled are static zeros: they reach the pins as the
 * sequencer's standard cells would, through 1 kOhm and 5 fF each.
 .include ../spice/sc_top.spice
-.param tstop=120n
+.param tstop=50n
 Vdda VDDA 0 {vdd}
 * Off-chip 10 uA reference, not VDDA current: a Norton source on its own supply.
 Vrefsup refsup 0 {vdd}
@@ -37,11 +37,12 @@ Cout OUT 0 50f
 .tran 5p {tstop}
 .control
 run
-* The first 70 ns let any latch that powered up set leave it (the driver's clock gate runs
-* until PDB has taken PDBI's 0); the current is the mean of the last 50 ns.
-meas tran ivdd_avg avg i(vdda) from=70n to=120n
-meas tran pdb_max max v(xtop.pdb) from=70n to=120n
-meas tran out_max max v(out) from=70n to=120n
+* The first 30 ns let any latch that powered up set leave it (the driver's clock gate runs
+* until PDB has taken PDBI's 0); the current is the mean of the last 20 ns, 16 clock periods
+* (0.540016 uA at ff_1v32_85c against 0.540069 from 70 to 120 ns, build/pd50, build/pd120).
+meas tran ivdd_avg avg i(vdda) from=30n to=50n
+meas tran pdb_max max v(xtop.pdb) from=30n to=50n
+meas tran out_max max v(out) from=30n to=50n
 let ipd_ua = -ivdd_avg * 1e6
 echo "ipd_ua = $&ipd_ua"
 echo "pdb_max_v = $&pdb_max"

@@ -12,10 +12,10 @@ XMpdp  pb   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * first stage, sized for offset: the output stage sees its gain of about 3
 * tail 11 x the bias diode, 110 uA
 XMt1   t1   pb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.15u m=11
-* input pair, matched: 3.2 um2 each for sigma(vt) 1.2 mV; w/l = 80 for gm/id near 15 at 55 uA;
-* ng = 8 halves the drain area against ng = 4
-XM1a   a1   INP  t1   VDDA sg13_lv_pmos w=16u l=0.2u ng=8
-XM1b   b1   INN  t1   VDDA sg13_lv_pmos w=16u l=0.2u ng=8
+* input pair, matched: 4.8 um2 each for sigma(vt) near 1 mV; w/l = 120 for gm/id near 16 at
+* 55 uA; 2u fingers, ng = 12, as the 16u pair's ng = 8
+XM1a   a1   INP  t1   VDDA sg13_lv_pmos w=24u l=0.2u ng=12
+XM1b   b1   INN  t1   VDDA sg13_lv_pmos w=24u l=0.2u ng=12
 * loads, matched: rppd, no vt mismatch; four units in series each, since the kit draws one
 * sheet error per instance; 4.8 kOhm puts a1 and b1 near 0.26 V, where the output tail
 * still has 60 mV into saturation at ss with CAP at 0.27 V
@@ -31,10 +31,10 @@ XR1b4  b1z  VSSA VSSA rppd w=1u l=4.5u b=0
 * output stage on the first stage: out falls when INP > INN
 * tail 50 uA
 XMt2   t2   pb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.15u m=5
-* pair, matched: l = 0.13u for the least gate load on a1 and b1, 0.52 um2; ng = 2, since
-* 1u fingers on this pair and the mirror raised the offset sigma from 2.3 to 3.3 mV
-XMoa   out  b1   t2   VDDA sg13_lv_pmos w=4u l=0.13u ng=2
-XMob   md   a1   t2   VDDA sg13_lv_pmos w=4u l=0.13u ng=2
+* pair, matched: 1.6 um2 each, its offset divided by the first stage's gain of about 3
+* (at 0.52 um2 the whole read 3.2 mV sigma); ng = 2, as 1u fingers raise the offset
+XMoa   out  b1   t2   VDDA sg13_lv_pmos w=8u l=0.2u ng=2
+XMob   md   a1   t2   VDDA sg13_lv_pmos w=8u l=0.2u ng=2
 * nmos mirror, matched: 0.8 um2, l = 0.4u for matching; its pole near 1 GHz at 25 uA
 XMmd   md   md   ms   VSSA sg13_lv_nmos w=2u l=0.4u
 XMmo   out  md   ms   VSSA sg13_lv_nmos w=2u l=0.4u
@@ -49,8 +49,9 @@ XMon   CMP  out  VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMop   CMP  out  VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * kick cancellation, matched: each drain carries a dummy gated by the other input, whose
-* two overlaps (8 um) take back half the charge that the pair's gate-drain overlap puts
-* into INN as the drains swing; 4u: the kick into INN 37% lower for 20 ps of delay at ss
+* two overlaps (8 um) take back part of the charge that the pair's gate-drain overlap puts
+* into INN as the drains swing; 4u: with the 16u pair the kick was 37% lower for 20 ps at ss,
+* and 6u with the 24u pair took 9 ps more for 0.4 mV less
 XMka   a1   INN  a1   VDDA sg13_lv_pmos w=4u l=0.13u
 XMkb   b1   INP  b1   VDDA sg13_lv_pmos w=4u l=0.13u
 

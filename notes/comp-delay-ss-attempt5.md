@@ -111,3 +111,34 @@ before the crossing and an inverter that needs out 0.3 V below its trip at ss. T
 stage's gain (3) is bounded by the drop its loads may take at slow and its time constant by
 the input pair that the offset needs, so the next step is a faster output stage, not more
 stages.
+
+## Offset in the whole run
+
+**Seen.** The whole `signoff run` of the merged blocks (the new sc_bias adds devices, so every
+mismatch draw after it moved) read comp_offset 3.98 mV over its 20 samples against at most 3
+(build/signoff/stile_clock), and 3.21 mV over 60 samples (build/co60): the 2.26 mV above was a
+lucky draw, as the note feared.
+
+**Cause.** The first stage's gain is about 3, so the output pair (0.52 um2, sigma(vt) near
+5 mV) and the mirror still reach the input at 2 and 1 mV; with the input pair's 1.7 mV the
+whole is near 3 mV.
+
+**Tried** (comp_offset at tt over the CI's 20 samples and over 60; comp_delay at ss; scratch
+worktrees, build/co20, build/co60, build/cd of each):
+
+| variant | 20 samples | 60 samples | td_ns at ss | kick_mv at ss |
+|---|---|---|---|---|
+| as above, output pair 4u/0.13u | 3.98 | 3.21 | 0.695 | 0.81 |
+| A: output pair 8u/0.2u | 3.51 | 2.73 | 0.769 | 3.31 |
+| A with the mirror 4u/0.6u | 3.19 | 2.53 | 0.801 | 3.29 |
+| output pair 12u/0.2u | 3.15 | 2.46 | 0.839 | 3.07 |
+| A with the input pair 24u/0.2u (taken) | 2.93 | 2.28 | 0.769 | 5.43 |
+| the same, kick dummies 6u | 2.93 | | 0.778 | 5.03 |
+
+**Fix.** Output pair 8u/0.2u and input pair 24u/0.2u (ng = 12). **After.** In place, pattern
+with part = 1 (build/c3_pa_ss, build/c3_pa_tt): the wider input pair kicks V_REF harder, so
+the crossings come about 70 ps later at ss and tt, and OUTL 0.78 ns after the crossing at ss
+(0.665 before): the first (3, 0) and (4, 63) cycles lose their edges at ss again (margin
+-0.11 ns on (4, 63)); tt margin 0.299 ns. The offset's 3 sigma at the slow slope is 0.08 ns
+now against 0.11 ns, so the window lost more to the delay than it gained; the offset row is
+the architecture's budget and was met by the landed comparator, so it is kept met.
