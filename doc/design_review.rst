@@ -6,7 +6,7 @@ and the test or run that covers it with its latest result. The reviews are the r
 plan (D1 to D4, R1 to R5, B1 to B3, the stile-clock design review), its second review (S1 to
 S5), the review of the first circuit (T1 to T8) and the review of the second step's plan (F1
 to F5, the stile-clock design review, last section). "CI run" is the clean-clone run of
-.ci/run on commit 8bbe192: `signoff run` on signoff/stile_clock.toml (sc_core extracted, the
+.ci/run on commit 1ff844a: `signoff run` on signoff/stile_clock.toml (sc_core extracted, the
 other blocks schematic) and signoff/sc_core.toml. Severity: critical (the IP fails its
 function), major (a row or budget is missed), minor (a bench or document is wrong).
 
@@ -23,17 +23,17 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - edges earlier as the phase grows: f_out above 200 MHz
      - critical
      - DAC code K = 63 - p
-     - synth tt, word 86016: fout_err_ppm 126.5, periods near 5.41 ns (CI run)
+     - synth tt, word 86016: fout_err_ppm 15.1, periods near 5.41 ns (CI run)
    * - D2
      - a 6-bit binary DAC gives 63 units, not 64
      - major
      - extra unit X, on CAP only in the constant ramp
-     - dac_dc: allon_units 64.0 at tt, 63.99 at ff (CI run)
+     - dac_dc: allon_units 63.98 at tt (CI run, sample 1)
    * - D3
      - V_REF near 0.25 V leaves no room for a reset at slow
      - critical
      - V_REF 0.190 V (the least the fast corner allows) and a half-state reset
-     - synth at every corner: met at tt and ff; at ss edges lost at 86016 and 116508 (pending, T1)
+     - synth at every corner and test word: every edge kept, least rst_margin_ns 0.303 at ss, word 86016 (CI run); the pattern's (3, 0) at ss is T1
    * - D4
      - dithering the phase itself gives 586 ppm of digital error
      - major
@@ -43,22 +43,22 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - frequency window tied to wake-up at a dithered word
      - major
      - fixed window, periods 21 to 44 from EN, every word
-     - synth word 116508: tt 189.6, ff 148.2 ppm; ss edges lost (CI run, pending)
+     - synth word 116508: tt 131.2, ss 115.6, ff 142.6 ppm (CI run)
    * - R2
      - window caught V_REF still settling at slow
      - major
      - V_REF filter 0.2 pF, start count of 24 states and a lead-in
-     - synth vref_window_drift_mv, V_REF's spread at the window's cycle starts: 0.02 mV at tt, word 0, where every cycle is alike; 1.4 to 3.0 mV at the test words, which is the comparator's kick left from the last period, not settling (CI run); a run at ss with every edge kept is open (pending)
+     - synth vref_window_drift_mv, V_REF's spread at the window's cycle starts: 0.02 mV at tt, word 0, where every cycle is alike; 0.8 to 1.0 mV at the test words at every corner, ss included, which is the comparator's kick left from the last period, not settling (CI run)
    * - R3
      - double edges at enable
      - critical
      - OUTL latch; START = VAR·LAST holds RST on and OUT low
-     - one_edge_per_cycle and min_period met at tt and ff; ss fails after lost edges (pending)
+     - one_edge_per_cycle 1 and min_period 5.353 ns least, at every corner (CI run)
    * - R4
      - disable cut the last cycle's pulse
      - major
      - PDB retimed; disable finishes the cycle; OUT self-timed, not cut by PDB
-     - `make check` stop cases pass; drv_tran out_high_min_ns 1.55 to 3.31 ns with the last pulse before disable and a crossing 0.15 ns before RST (CI run); a whole-circuit run at slow is not made while ss loses edges
+     - `make check` stop cases pass; drv_tran out_high_min_ns 1.55 to 3.31 ns with the last pulse before disable and a crossing 0.15 ns before RST (drv_tran of 8bbe192); drv_tran out_high_min_ns 1.39 to 2.97 ns in the CI run; at ss_1v08_85c, where OUT used to power up high, 3.42 ns (notes/crossed-corners.md); a whole-circuit disable at slow is not run
    * - R5
      - code jumps in code-hold give 3.77 ns periods
      - major
@@ -68,27 +68,27 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - retiming flops cost 190 uA
      - major
      - retime only VAR, LAST and PDB
-     - supply_current 0.626 mA at word 0 (CI run, limit 0.65); sc_drv 267 uA against 150 (pending)
+     - supply_current 0.599 mA at word 0 (CI run, limit 0.65); sc_drv 263 uA against 150 (pending)
    * - B2
      - 75 uV of comparator noise needs over 1 mA
      - minor
      - budget 0.35 mV rms; the 1 ps stretch row stays unmet
-     - comp_noise: 175 / 139 / 311 uV, 2.31 / 1.84 / 4.12 ps at tt / ss / ff (CI run)
+     - comp_noise: 149 / 133 / 234 uV, 1.97 / 1.76 / 3.10 ps at tt / ss / ff (CI run)
    * - B3
      - V_REF settling line contradicted its filter
      - minor
      - filter at most 0.2 pF; every period within 1% by cycle 12
-     - wakeup 9.24 / 7.73 tt, 9.11 / 8.61 ff, 8.94 ss at 172032; 47.47 at ss, 86016 (pending)
+     - wakeup 8.23 / 7.72 tt, 9.38 / 8.86 ss, 8.12 / 7.61 ff at 86016 / 172032 (CI run, limit 20)
    * - S1
      - OUT high for only 0.15 ns at slow
      - major
      - OUT a self-timed pulse set by OUTL's rising edge
-     - out_pulse_high 1.55 ns least (ff), out_pulse_low 1.67 ns least (ss) (CI run)
+     - out_pulse_high 1.39 ns least (ff), out_pulse_low 2.01 ns least (ss) (CI run)
    * - S2
      - OUT's falling edges on the 800 MHz grid
      - major
      - the same pulse: each fall follows its own rise
-     - out_fall_tracking 6.95 ps at most (CI run, limit 40); the model's spectrum is pending
+     - out_fall_tracking 10.16 ps at most (CI run, limit 40); the model's spectrum is pending
    * - S3
      - RST released in the start count
      - major
@@ -107,18 +107,18 @@ function), major (a row or budget is missed), minor (a bench or document is wron
    * - T1
      - crossing after the reset at slow
      - critical
-     - comparator rework, V_REF lowered, reset and driver reworks: three attempts, not closed (notes/window-slow-corner.md)
-     - pattern and synth at ss: edges lost at (3, 0), (4, 63), (4, 42) and at words 86016 and 116508 (pending)
+     - comparator reworks (two stages, then sized for offset), V_REF lowered, OUTL set in one gate, groups back on CAP from the clock's fall: five attempts; the test words keep every edge at ss, the worst cycles do not (notes/window-slow-corner.md)
+     - synth met at ss at every test word (CI run); pattern at ss: the first (3, 0) loses its edge, margin_ns -1, tt 0.299, ff 0.793 (pending)
    * - T2
      - code step 4.5% long at typical
      - major
-     - traced to the comparator's kick into V_REF (8.6 mV, decaying over the next cycle); kick now 2.8 mV on a 0.2 pF node
-     - code_step 1.36% tt, 0.22% ff (CI run, limit 2); ss pending
+     - traced to the comparator's kick into V_REF (8.6 mV, decaying over the next cycle); kick 3.7 mV at tt on a 0.2 pF node with the offset-sized input pair (comp_delay)
+     - code_step 1.58% tt, 0.35% ff (CI run, limit 2); ss no figure, edges lost (pending)
    * - T3
      - comparator offset never simulated
      - major
      - offset bench of 20 fixed-seed samples; first stage and later pairs sized for offset
-     - comp_offset sigma 2.90 mV (CI run, limit 3)
+     - comp_offset sigma 2.93 mV (CI run, limit 3); 2.28 mV over 60 samples
    * - T4
      - IREF pin at 1.03 V at slow
      - minor
@@ -128,7 +128,7 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - driver current over its budget
      - major
      - not reduced: the lines and flops alone take about 165 uA (notes/drv-current-budget.md)
-     - pattern_current 0.685 mA at tt against 0.6 (pending); supply_current 0.626 mA met
+     - pattern_current 0.659 mA at tt against 0.6 (pending); supply_current 0.599 mA met
    * - T6
      - drv_tran printed vardelay_match_ps, which measured nothing
      - minor
@@ -137,8 +137,8 @@ function), major (a row or budget is missed), minor (a bench or document is wron
    * - T7
      - CI time
      - major
-     - synth with KLU, steps of at most 15 ps and 48 cycles; pattern from an operating point, its mismatch samples through the first worst loop only (notes/synth-ci-time.md)
-     - CI run: 33.5 minutes, 205.6 CPU-minutes on 8 cores, 3% over 200 (pending ci_time)
+     - synth with KLU, steps of at most 15 ps and 48 cycles; pattern and var_len from the start count's settled operating point, pattern's mismatch samples through the first worst loop only; powerdown over 50 ns (notes/synth-ci-time.md)
+     - CI run: 36.5 minutes, 261 CPU-minutes on 8 cores, on a machine about 40% slower than the last landing's (pending ci_time)
    * - T8
      - `make run` ended in a make error at words with nonzero MASH bits
      - minor
@@ -148,22 +148,22 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - the window has no room as built
      - critical
      - as T1
-     - pattern_margin: no reset settles CAP within 0.2 mV before the next VAR, -1 at every corner (pending)
+     - pattern_margin, OUTL setting to RST rising: tt 0.299, ff 0.793 ns; ss -1, the first (3, 0) loses its edge (CI run, pending)
    * - F2
      - a biased IREF diode turns on every VBN copy in power-down
      - major
-     - the copies on their own gate line, joined by PDB, grounded in power-down
-     - powerdown_current 0.603 uA at ff (CI run, limit 3)
+     - the comparator's copy on its own gate line, joined by PDB, grounded in power-down; the VBP and VBPC sinks keep their gates on the diode and are opened by switches (notes/bias-wake-pin-charge.md)
+     - powerdown_current 0.540 uA at ff (CI run, limit 3)
    * - F3
      - an equal S/SB crossing still starves the groups
      - major
      - tried on the driver branch (steering latches, fast pull-down, slow pull-up); not taken, as it moved every crossing 0.7 ns later
-     - var_len_csrc 204 to 245 mV against 50 (pending): the wells tied to the common sources couple the lines in
+     - var_len_csrc 204 to 244 mV against 50 (pending): the wells tied to the common sources couple the lines in; a decoupling capacitor met the swing but moved the VAR length by 63 ps (notes/core-csc-decap.md)
    * - F4
      - a gain-3 chain adds offset
      - major
-     - first-stage pair at w/l 80 with four-unit rppd loads; larger later pairs
-     - comp_offset sigma 2.90 mV (CI run)
+     - two stages: an input pair of 4.8 um2 at w/l 120 on four-unit rppd loads, an output pair of 1.6 um2 (notes/comp-delay-ss-attempt5.md)
+     - comp_offset sigma 2.93 mV (CI run)
    * - F5
      - 30 minutes of CI
      - major

@@ -16,9 +16,11 @@ cap_cmim and rppd, hand-written SPICE, at 1.08 to 1.32 V and -20 to 85 C.
 
 This is step 2 of the plan: the first circuit's blocks taken to corners and mismatch, and
 sc_core drawn with Magic Tcl, extracted and put back, so that every bench simulates the
-extracted core. The slow corner is not closed yet: the crossing still comes after the reset
-in the latest cycles there (notes/window-slow-corner.md). The real-number model, code-hold,
-the sequencer's flow and the datasheet come next; signoff/pending lists all of it.
+extracted core. Every row of the specification that has a bench is met at the three corners,
+the slow one included, apart from the comparator jitter's stretch goal. The pattern bench's worst cycles, (L, p) = (3, 0) and (4, 63), which no
+test word visits, still lose their edges at slow (notes/window-slow-corner.md, five attempts).
+The real-number model, code-hold, the sequencer's flow and the datasheet come next;
+signoff/pending lists all of it.
 
 ## Block diagram
 
@@ -37,7 +39,7 @@ the sequencer's flow and the datasheet come next; signoff/pending lists all of i
                         | S6..S0 SB6..SB0   RST                       PDB        ^ CMP
                         v                    v                         |         |
    IREF 10 uA -> sc_bias --VBP VBPC--> sc_core (drawn): 64 PMOS units (1..32 + X),  sc_comp:
-                   |  \                cascode + steering pair per group,           three
+                   |  \                cascode + steering pair per group,           two
                    |   VBN ---------------------------------------------------->    stages,
                    |                    0.9 pF cap_cmim, NMOS reset --CAP-------->   inverter
                    +--VBP VBPC--> sc_vref: 7 units into rppd (0.190 V), 0.2 pF --VREF-->
@@ -45,41 +47,46 @@ the sequencer's flow and the datasheet come next; signoff/pending lists all of i
 
 ## Results
 
-From the clean-clone run of .ci/run on commit 8bbe192 (`signoff run` on signoff/sc_core.toml
+From the clean-clone run of .ci/run on commit 1ff844a (`signoff run` on signoff/sc_core.toml
 and signoff/stile_clock.toml; the core extracted, the other blocks schematic, no model yet).
 "met" and "missed" are signoff's verdicts.
 
 | row | limit | result | where (worst) | source | status |
 |---|---|---|---|---|---|
-| function_tt: mean f over periods 21 to 44, each test word | at most 500 ppm | 126.5 / 284.2 / 189.6 ppm (86016 / 172032 / 116508) | tt_1v20_27c | extracted core | met |
-| fout_accuracy: the same at every corner | at most 500 ppm | ff 34.3 / 128.8 / 148.2; ss 134.2 at 172032, edges lost at 86016 and 116508 | ss_1v08_m20c | extracted core | missed, pending |
-| dac_inl: worst of 20 mismatch samples | at most 1 LSB | 0.253 LSB (models run), 0.231 LSB (sc_core's own run) | tt | extracted array | met |
-| wakeup: from EN to the end of the first good period, over M·T | at most 20 cycles | tt 9.24 / 7.73, ff 9.11 / 8.61, ss 47.47 / 8.94 (86016 / 172032) | ss_1v08_m20c | extracted core | missed, pending |
-| supply_current at 200 MHz | at most 0.65 mA | 0.626 mA | tt, word 0 | extracted core | met |
-| powerdown_current, clock running | at most 3 uA | 0.603 uA | ff_1v32_85c | extracted core | met |
+| function_tt: mean f over periods 21 to 44, each test word | at most 500 ppm | 15.1 / 59.6 / 131.2 ppm (86016 / 172032 / 116508) | tt_1v20_27c | extracted core | met |
+| fout_accuracy: the same at every corner | at most 500 ppm | ss 2.6 / 97.5 / 115.6, ff 39.3 / 119.2 / 142.6 ppm | ff_1v32_85c, 116508 | extracted core | met |
+| dac_inl: worst of 20 mismatch samples | at most 1 LSB | 0.271 LSB | tt, sample 3 | extracted array | met |
+| wakeup: from EN to the end of the first good period, over M·T | at most 20 cycles | tt 8.23 / 7.72, ss 9.38 / 8.86, ff 8.12 / 7.61 (86016 / 172032) | ss_1v08_m20c, 86016 | extracted core | met |
+| supply_current at 200 MHz | at most 0.65 mA | 0.599 mA | tt, word 0 | extracted core | met |
+| powerdown_current, clock running | at most 3 uA | 0.540 uA | ff_1v32_85c | extracted core | met |
 | spur, spur_stretch, model_agreement (model) | | not measured | | model not built | pending |
-| comparator_jitter (stretch), estimate from .noise | at most 1 ps rms | 2.31 tt, 1.84 ss, 4.12 ff ps rms | ff_1v32_85c | schematic | missed (stretch) |
+| comparator_jitter (stretch), estimate from .noise | at most 1 ps rms | 1.97 tt, 1.76 ss, 3.10 ff ps rms | ff_1v32_85c | schematic | missed (stretch) |
 | logic_bench, logic_reset, flow_* | | not measured | | not built | pending |
 | sc_core drc, lvs (signoff/sc_core.toml) | zero errors, match | 0 markers, match; area 7764.8 um2 | | layout | met |
-| one_edge_per_cycle (own, R3) | at most 1 | 1 at tt and ff; 2 at ss | ss_1v08_m20c | extracted core | missed, pending |
-| min_period (own, R3) | at least 4.98 ns | 5.346 ns least at tt and ff; ss 4.852 | ss_1v08_m20c, 86016 | extracted core | missed, pending |
-| out_fall_tracking (own, S2) | at most 40 ps | 6.95 ps | ss_1v08_m20c | extracted core | met |
-| out_pulse_high / out_pulse_low (own, S1) | at least 1 / 1.5 ns | 1.546 / 1.668 ns | ff / ss | schematic | met |
+| one_edge_per_cycle (own, R3) | at most 1 | 1 at every corner and test word | | extracted core | met |
+| min_period (own, R3) | at least 4.98 ns | 5.353 ns | ss_1v08_m20c, 86016 | extracted core | met |
+| out_fall_tracking (own, S2) | at most 40 ps | 10.16 ps | tt_1v20_27c, 86016 | extracted core | met |
+| out_pulse_high / out_pulse_low (own, S1) | at least 1 / 1.5 ns | 1.390 / 2.009 ns | ff / ss | schematic | met |
 | start_quiet (own, S3) | at most 0 | 0 | every corner | schematic | met |
 | iref_pin_margin (own, T4) | at least 0.25 V | 0.326 V | ss_1v08_m20c | schematic | met |
-| comp_offset (own, T3), sigma of 20 samples | at most 3 mV | 2.90 mV | tt | schematic | met |
-| code_step (own, T2) | at most 2% | 1.36 tt, 0.22 ff; ss no figure (lost edges) | ss_1v08_m20c | extracted core | missed, pending |
-| pattern_margin, pattern_margin_mc (own, T1, F1) | at least 0.15 ns | no reset settles within 0.2 mV: -1; 2 of the 10 samples' operating points fail | every corner | extracted core | missed, pending |
+| comp_offset (own, T3), sigma of 20 samples | at most 3 mV | 2.93 mV (2.28 mV over 60 samples, build/co60 of a scratch worktree) | tt | schematic | met |
+| code_step (own, T2) | at most 2% | 1.58 tt, 0.35 ff; ss no figure (lost edges) | ss_1v08_m20c | extracted core | missed, pending |
+| pattern_margin (own, T1, F1): OUTL setting to RST rising | at least 0.15 ns | tt 0.299, ff 0.793; ss -1 (the first (3, 0) loses its edge) | ss_1v08_m20c | extracted core | missed, pending |
+| pattern_margin_mc (own, F1), 10 samples at ss | at least 0.15 ns | -1 in eight samples, -0.164 in one, one operating point failed | ss_1v08_m20c | extracted core | missed, pending |
 | pattern_edges (own) | at most 1 | 1 at every corner | | extracted core | met |
 | pattern_lost_edges (own) | at least 1 | 1 at tt and ff; 0 at ss | ss_1v08_m20c | extracted core | missed, pending |
-| pattern_current (own, T5) | at most 0.6 mA | 0.685 mA | tt | extracted core | missed, pending |
-| var_len_csrc (own, F3) | at most 50 mV | 204 to 245 mV | ff_1v32_85c | extracted core | missed, pending |
-| var_length (own) | at most 2 ps | 14.3 tt, 83.2 ss ps | ss_1v08_m20c | extracted core | missed, pending |
+| pattern_current (own, T5) | at most 0.6 mA | 0.659 mA | tt | extracted core | missed, pending |
+| var_len_csrc (own, F3) | at most 50 mV | 204 to 244 mV | ff_1v32_85c | extracted core | missed, pending |
+| var_length (own) | at most 2 ps | 26.1 tt, 83.6 ss, 13.5 ff ps | ss_1v08_m20c | extracted core | missed, pending |
 
-The min_period row judges the three test words, where the least period at tt and ff is
-5.346 ns. The run at word 0 (200 MHz, tt), made for supply_current, gives a first period of
-4.929 ns after EN, below 4T - T/64, while V_REF and the bias still settle; the periods reach
-5.000 ns by the sixth. It stands in signoff/pending (first_period_200mhz).
+Every row of the specification that has a bench is met at the three corners, apart from the
+stretch goal of the comparator's jitter. The test words
+keep every edge at slow (least rst_margin_ns 0.303 at ss_1v08_m20c, word 86016); the pattern
+bench's (3, 0) and (4, 63) cycles, which no test word visits, lose theirs there. The
+min_period row judges the three test words. The run at word 0 (200 MHz, tt), made for
+supply_current, gives a first period of 4.952 ns after EN, below 4T - T/64, while V_REF still
+settles; the periods reach 4.994 ns by the third. It stands in signoff/pending
+(first_period_200mhz).
 
 Both planted faults are caught in signoff/sc_core.toml by lvs: tests/faults/unit_plan_typo.patch
 (one mistyped digit of the unit plan in layout/sc_core.tcl, a unit on the wrong group's track)
@@ -87,10 +94,11 @@ and tests/faults/dac_groups_crossed.patch (two groups' steering lines crossed in
 schematic, which the drawn core no longer matches). The verdicts of that run are SIGNOFF PASS
 for sc_core and, with every failing row in signoff/pending, SIGNOFF OPEN for stile_clock.
 
-The whole .ci/run took 33.5 minutes of wall time and 205.6 CPU-minutes of user time on 8 cores
-(/usr/bin/time on the clean clone of 8bbe192), 3% over the 200 CPU-minutes that a 2-core
-machine needs; the largest shares are synth (about 97), the pattern bench (about 45) and var_len
-(about 35, at 2 ps steps). It stands in signoff/pending (ci_time).
+The whole .ci/run took 36.5 minutes of wall time and 261 CPU-minutes of user time on 8 cores
+(/usr/bin/time on the clean clone of 1ff844a), over the 30 minutes and 200 CPU-minutes aimed
+at. The synth transients take most of it, 15 to 18 minutes each; the last landing's synth
+took 14.1 minutes on this machine against about 10 in its own CI run, so this machine is
+about 40% slower (notes/synth-ci-time.md). It stands in signoff/pending (ci_time).
 
 ## Two commands
 
@@ -129,11 +137,11 @@ that failed stands in signoff/pending with its reason, which is where this step 
 
 | block | ports | what |
 |---|---|---|
-| sc_bias | VDDA VSSA IREF PDB VBP VBPC VBN | 10 uA sunk from IREF through a low-voltage cascoded input; VBP (DAC unit gate line, 1.5 uA a unit), VBPC (cascode bias), VBN (10 uA per w=2u l=1u NMOS copy, on a line switched by PDB and grounded in power-down) |
+| sc_bias | VDDA VSSA IREF PDB VBP VBPC VBN | 10 uA sunk from IREF through a low-voltage cascoded input that stays biased in power-down; VBP (DAC unit gate line, 1.5 uA a unit) from a sink opened by a switch, VBPC (cascode bias, held at VSSA in power-down), VBN (the comparator's 10 uA copy, on a line switched by PDB and grounded in power-down) |
 | sc_vref | VDDA VSSA VBP VBPC PDB VREF | seven DAC unit copies into four rppd units: V_REF = 7·I_u·R, 0.190 V at tt, 0.2 pF filter; PDB low pulls VREF to VSSA |
 | sc_core | VDDA VSSA VBP VBPC S6..S0 SB6..SB0 RST CAP DUMP | the drawn core: 64 units (groups of 1 to 32 and X), a cascode and a steering pair per group (S high: group on CAP), the 0.9 pF cap_cmim with CAP on its top plate, the NMOS reset switch (w = 20u) |
-| sc_comp | VDDA VSSA INP INN VBN PDB CMP | three-stage comparator, CAP on INP against VREF on INN; CMP high when INP > INN; PDB low turns every tail off and holds CMP low |
-| sc_drv | VDDA VSSA CLK PDBI VARI K5..K0 LASTI CMP S6..S0 SB6..SB0 RST PDB OUT | retiming flops, K latches, OUTL latch, group gates, RST, self-timed OUT pulse (its own header describes the ports) |
+| sc_comp | VDDA VSSA INP INN VBN PDB CMP | two-stage comparator (a resistor-loaded input pair sized for offset, a mirror-loaded output pair, an inverter), CAP on INP against VREF on INN; CMP high when INP > INN; PDB low turns every tail off and holds CMP low |
+| sc_drv | VDDA VSSA CLK PDBI VARI K5..K0 LASTI CMP S6..S0 SB6..SB0 RST PDB OUT | retiming flops (VAR, LAST, PDB from VARI, LASTI, PDBI) behind a clock gate, K latches, the OUTL latch set by CMP, group gates to S and SB, RST to sc_core, PDB to the other blocks, the self-timed OUT pulse (into 50 fF) |
 
 ### How an edge is made
 
@@ -149,32 +157,40 @@ on CAP.
 
 Changes from the plan (architecture sections 1 to 3), each taken for a reason written down:
 
-- OUT is a self-timed pulse in sc_drv, set by OUTL's rising edge and cleared about 2 ns later
-  by its own delay, not by RST (second review, cases 1 and 2).
+- OUT is a self-timed pulse in sc_drv, set by OUTL's rising edge and cleared about 1.9 ns later
+  (tt) by its own delay, not by RST (second review, cases 1 and 2); in power-down the delay
+  reads done, so OUT is low from power-up on (notes/drv-set-return-powerup.md).
 - The start count is sent as VARI = LASTI = 1 (a pair that never occurs in running) and sc_drv
   decodes START = VAR·LAST: RST on, OUTL clear, DAC dumped, OUT low (second review, case 3),
   followed by one lead-in state that opens the K latches (notes/seq-k-latch-closed-after-start.md).
-- OUTL is cleared from the middle of the last state to the end of the VAR state (RST, VAR and
-  the VAR flop's master), because the comparator is still recovering when RST releases CAP
-  (notes/drv-outl-early-set.md).
+- OUTL is set through one gate and cleared from the middle of the last state to the end of
+  the VAR state (RST, VAR and the VAR flop's master), because the comparator is still
+  recovering when RST releases CAP (notes/drv-outl-early-set.md). The groups return to CAP
+  from the clock's fall in the last state, one gate from CLK, so they are on CAP before RST
+  releases it even after a late crossing (notes/drv-set-return-powerup.md).
 - VAR and VARB overlap (each made by a NAND of a flop output and its complement), so every
   steering pair makes before it breaks on both VAR edges (notes/drv-var-length-gain.md).
 - V_REF is 0.190 V from seven units, not 0.213 V from six: the least the fast corner's window
   allows (notes/vref-level.md).
-- The comparator is a chain of three resistor-loaded stages, its first sized for offset
-  (notes/comp-offset-preamp.md); its delay is 0.66 ns at tt against the 0.40 ns budget.
+- The comparator has two stages: a resistor-loaded input pair sized for offset drives a
+  mirror-loaded output pair (notes/comp-delay-ss-attempt5.md); its delay, 0.59 ns at tt and
+  0.77 ns at ss with the OUTL latch (comp_delay, build/cd_c3), is over the 0.40 ns budget
+  (signoff/pending, t_d_budget).
+- VBP wakes within 13 ns of PDB: the VBP and VBPC sinks keep their gates biased through
+  power-down and are opened by switches, and a small MOS capacitor from PDB gives the IREF pin
+  back the charge that wake-up takes from it (notes/bias-wake-pin-charge.md).
 
 ### Current by block
 
 | block | VDDA current at tt | budget (architecture section 4) | run |
 |---|---|---|---|
-| sc_core (DAC, 64 units) | 97.4 uA | 96 uA | bias_wake, CI run |
-| sc_bias | 37.8 uA | 40 uA | bias_wake, CI run |
-| sc_vref | 10.7 uA | 10 uA | bias_wake, CI run |
-| sc_comp | 207.8 uA | 200 uA | comp_delay (icomp_ua), comparator branch run cd_fin2_tt |
-| sc_drv with OUT into 50 fF, L = 4 (200 MHz) | 266.7 uA | 150 uA | drv_tran (idrv_ua), CI run |
-| whole synthesizer at 200 MHz | 625.9 uA | 650 uA (specification) | synth, word 0 (row supply_current), CI run |
-| whole synthesizer, L = 4 with the code changing every cycle | 685.5 uA | 600 uA (own row) | pattern, CI run |
+| sc_core (DAC, 64 units) | 97.1 uA | 96 uA | bias_wake, CI run |
+| sc_bias | 37.7 uA | 40 uA | bias_wake, CI run |
+| sc_vref | 10.6 uA | 10 uA | bias_wake, CI run |
+| sc_comp | 185.4 uA | 200 uA | bias_wake (icomp_ua, sc_comp as the load), CI run |
+| sc_drv with OUT into 50 fF, L = 4 (200 MHz) | 263.4 uA | 150 uA | drv_tran (idrv_ua), CI run |
+| whole synthesizer at 200 MHz | 599.1 uA | 650 uA (specification) | synth, word 0 (row supply_current), CI run |
+| whole synthesizer, L = 4 with the code changing every cycle | 659.0 uA | 600 uA (own row) | pattern, CI run |
 
 sc_drv is over its budget: each of the 14 group lines toggles twice a cycle (at VAR and at
 OUTL/RST), which the budget did not count (notes/drv-current-budget.md).
@@ -184,15 +200,15 @@ OUTL/RST), which the budget did not count (notes/drv-current-budget.md).
 | bench | deck | figures |
 |---|---|---|
 | synth | benches/synth.sp + synth_post.py | fout_err_ppm, fout_digital_ppm, wakeup_cycles (MASH-zero words), iavdd_ma, min_period_ns, edges_per_cycle_max, rst_margin_ns, out_high_min_ns, out_low_min_ns, high_spread_ps, vref_window_drift_mv |
-| pattern | benches/pattern.sp + pattern_post.py | sc_top from pattern sources through the worst cycles (3, 0), (4, 63), (5, 63), alternating p = 0 and 63, changing codes: margin_ns and its parts, step_err_pct, iavdd_ma, edges per cycle |
+| pattern | benches/pattern.sp + pattern_post.py | sc_top from pattern sources, from the start count's settled operating point, through the worst cycles (3, 0), (4, 63), (5, 63), alternating p = 0 and 63, changing codes: margin_ns (OUTL setting to RST rising) and its parts, reset_residue_mv, step_err_pct, iavdd_ma, edges per cycle |
 | dac_dc | benches/dac_dc.sp | inl_lsb, dnl_lsb, allon_units, i_unit_ua, i_change_pct, ron_ohm |
 | powerdown | benches/powerdown.sp | ipd_ua |
 | comp_noise | benches/comp_noise.sp | vn_in_uv, period_jitter_ps (an estimate from .noise) |
 | comp_delay | benches/comp_delay.sp | td_ns, td_code_change_ps, icomp_ua, kick_mv |
-| comp_offset | benches/comp_offset.sp | offset_mv (one mismatch sample a run) |
+| comp_offset | benches/comp_offset.sp | offset_mv (one mismatch sample a run; the row takes the sigma of 20) |
 | drv_tran | benches/drv_tran.sp | out_high_min_ns, out_low_min_ns, out_edges_start, edges_per_cycle_max, idrv_ua, ipd_ua |
-| bias_wake | benches/bias_wake.sp | vbp_settle_ns, vref_settle_ns, vref_v, block currents, iref_margin_v |
-| var_len | benches/var_len.sp | var_len_ps, var_err_ps, csrc_swing_mv: the VAR state's length as the DAC's charge sees it |
+| bias_wake | benches/bias_wake.sp | vbp_settle_ns, vref_settle_ns, vref_v, block currents (sc_comp as the load), iref_margin_v |
+| var_len | benches/var_len.sp | var_len_ps, var_err_ps, csrc_swing_mv: the VAR state's length as the DAC's charge sees it, from the start count's settled operating point |
 | headroom | benches/headroom.sp + headroom_post.py (`make headroom`) | each DAC and comparator device's margin into saturation, sat_margin_min_mv |
 
 synth: the clock comes from a 50 Ohm source with 50 ps edges, IREF from a 10 uA Norton

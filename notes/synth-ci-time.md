@@ -55,3 +55,17 @@ ss_1v08_m20c the first (3, 0) crossing 2.8696 ns after its clock edge, 2.869 ns 
 (build/pn_ss, build/pa_ss). var_len var_err_ps -26.51 at tt against -26.81 from the old deck
 in a worktree of 9fa135c (build/vl_tt_old there), -82.94 at ss against 83.2 in magnitude
 (CI run). The CPU time of the whole .ci/run is in the README.
+
+**powerdown.** The deck ran 120 ns and averaged the last 50; 50 ns with the mean of the last
+20 (16 clock periods) reads 0.540016 uA at ff_1v32_85c against 0.540069 uA (build/pd50,
+build/pd120), so it runs 50 ns.
+
+**Still over.** The whole `signoff run` of stile_clock.toml before the comparator's offset
+sizing took 244 CPU-minutes (build/signoff/stile_clock, /usr/bin/time): synth about 163,
+15 to 18 minutes a run with as many time points as before (25,600 to 29,200). The synth of
+9fa135c, the last landing, took 14.1 minutes here (846 s user, tt_1v20_27c, word 86016, a
+worktree of that commit, under the same kind of load) against about 10 in its own CI run:
+this machine is about 40% slower, not the new blocks. A largest step of 20 ps in place of
+15 ps saved 12 to 16% of the time points but moved fout_err_ppm by 8.0 ppm at ss_1v08_m20c
+(2.58 against 10.60, build/s15_ss_1v08_m20c, build/s20_ss_1v08_m20c; 2.0 ppm at tt), over the
+5 ppm the issue allows, so it was refused.

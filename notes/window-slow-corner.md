@@ -57,9 +57,19 @@ every later cycle keeps its edge, (3, 0) by 0.021 ns and (4, 63) by 0.069 to 0.1
 0.19 ns short of the row instead of lost at three cycles. The code step at ss reads 8.2%:
 the VAR length, 83 ps short at ss (var_len), not the window.
 
-**Open.** The slow corner needs about 0.19 ns more for the row's 0.15 ns of margin on the first
-(3, 0) cycle: in place at ss the crossing comes 2.83 ns after the clock edge and OUTL 0.665 ns
-after it, against RST at 3.455 ns. The comparator's output stage is what is left
+**After the offset sizing.** The whole run of the merged blocks read comp_offset 3.98 mV over
+the CI's 20 samples (3.21 over 60), so the comparator's pairs grew (input 24u, output 8u/0.2u:
+2.93 and 2.28 mV; notes/comp-delay-ss-attempt5.md). Its wider input pair kicks V_REF harder
+and the crossings come about 70 ps later; OUTL comes 0.78 ns after the crossing at ss. The
+clean-clone CI run of 1ff844a: every test word keeps every edge at ss (least rst_margin_ns
+0.303, word 86016; fout_err_ppm 2.6 / 97.5 / 115.6 at 86016 / 172032 / 116508), so
+fout_accuracy, wakeup, one_edge_per_cycle and min_period are met at all three corners; the
+pattern's first (3, 0) and (4, 63) cycles lose their edges at ss (margin_ns -1), tt 0.299 and
+ff 0.793 ns.
+
+**Open.** The slow corner's worst cycles need about 0.35 ns more for the row's 0.15 ns of
+margin on the first (3, 0) cycle: in place at ss the crossing comes 2.90 ns after the clock
+edge and OUTL 0.78 ns after it, against RST at 3.455 ns (build/c3_pa_ss). The comparator's output stage is what is left
 (notes/comp-delay-ss-attempt5.md); V_REF cannot go lower, since at ff the (3, 0) crossing
 comes about 0.29 ns after X returns to CAP (X's return read in build/pa_ff, before the merge;
 the VAR path did not change) and the comparator now trips 12.6 mV early there.
