@@ -71,6 +71,6 @@ ff 0.793 ns.
 margin on the first (3, 0) cycle: in place at ss the crossing comes 2.90 ns after the clock
 edge and OUTL 0.78 ns after it, against RST at 3.455 ns (build/c3_pa_ss). The comparator's
 output stage is what is left (notes/comp-delay-ss-attempt5.md); V_REF cannot go lower, since
-at ff the (3, 0) crossing
-comes about 0.29 ns after X returns to CAP (X's return read in build/pa_ff, before the merge;
-the VAR path did not change) and the comparator now trips 12.6 mV early there.
+at ff the (3, 0) crossing comes about 0.29 ns after X returns to CAP (X's return read in
+build/pa_ff, before the merge; the VAR path did not change) and the comparator now trips
+12.6 mV early there.
