@@ -12,8 +12,8 @@ XMpdp  pb   PDB  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 * first stage, sized for offset: the output stage sees its gain of about 3
 * tail 11 x the bias diode, 110 uA
 XMt1   t1   pb   VDDA VDDA sg13_lv_pmos w=2.4u l=0.15u m=11
-* input pair, matched: 4.8 um2 each for sigma(vt) near 1 mV; w/l = 120 for gm/id near 16 at
-* 55 uA; 2u fingers, ng = 12, as the 16u pair's ng = 8
+* input pair, matched: 4.8 um2 each for sigma(vt) near 1 mV; w/l = 120, the 16u pair's
+* density at 1.5 times its area; 2u fingers, ng = 12, as the 16u pair's ng = 8
 XM1a   a1   INP  t1   VDDA sg13_lv_pmos w=24u l=0.2u ng=12
 XM1b   b1   INN  t1   VDDA sg13_lv_pmos w=24u l=0.2u ng=12
 * loads, matched: rppd, no vt mismatch; four units in series each, since the kit draws one

@@ -55,8 +55,8 @@ Xqb  s  QB VDDA VSSA drv_inv2
 * the VAR flop: drv_dff with its output inverters skewed, and its master's content on MQ.
 * Q falls through a strong NMOS (1.2u) so that VAR's late edges (VARB falling on VAR rising,
 * VAR falling on VAR falling) come near the same delay after CLK: the trim of the VAR length,
-* set with var_len's first window; with the corrected window var_len reads T - 20.4 ps at
-* tt_1v20_27c and T - 7.7 ps at ff_1v32_85c (notes/drv-var-length-gain.md)
+* set with var_len's first window; it does not hold over corners (notes/drv-var-length-gain.md,
+* signoff/pending var_length)
 .subckt drv_dffv D C CB Q QB MQ MQB VDDA VSSA
 Xi   D  di VDDA VSSA drv_inv1
 Xtm  di m  CB C VDDA VSSA drv_tg
