@@ -4,6 +4,7 @@
 #   make run        the main job: the whole synthesizer at typical, WORD (default 116508 = 180 MHz)
 #   make test       what CI runs: signoff run on each configuration in signoff/, then the pending list
 #   make check      the sequencer's self-check (P and L sequences of architecture section 2)
+#   make logic-reset  the sequencer's reset test in Icarus (bench logic_reset): unknown_outputs
 #   make headroom   DC operating point at ss_1v08_m20c, CAP at 0.27 V: each DAC and comparator
 #                   device's margin into saturation
 #   make bench B=NAME [CORNER=...]   one bench at one corner while designing
@@ -15,7 +16,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim check run test headroom bench clean layout layout-png crossed
+.PHONY: all cosim check logic-reset run test headroom bench clean layout layout-png crossed
 
 all: cosim layout
 
@@ -24,6 +25,9 @@ cosim:
 
 check: cosim
 	$(MAKE) -C rtl check
+
+logic-reset:
+	@$(MAKE) -s --no-print-directory -C rtl reset
 
 run: cosim
 	mkdir -p build

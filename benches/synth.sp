@@ -21,6 +21,14 @@ Rclk clk_src CLK 50
 * logic reset and enable pins
 Vrstn rstn_a 0 PWL(0 0 15n 0 15.05n {vddd})
 Ven en_a 0 PWL(0 0 {t_en} 0 {t_en+50p} {vddd})
+* code-hold off
+Vhold hold_a 0 0
+Vkh5 kh5_a 0 0
+Vkh4 kh4_a 0 0
+Vkh3 kh3_a 0 0
+Vkh2 kh2_a 0 0
+Vkh1 kh1_a 0 0
+Vkh0 kh0_a 0 0
 * frequency word, one static level a bit
 Vw17 w17_a 0 {vddd*(floor(word/131072) - 2*floor(word/262144))}
 Vw16 w16_a 0 {vddd*(floor(word/65536) - 2*floor(word/131072))}
@@ -43,11 +51,13 @@ Vw0 w0_a 0 {vddd*(word - 2*floor(word/2))}
 
 * sequencer, built by make into build/cosim; every xspice delay is set (the default is
 * 1 ns): 1 ps into the logic, 100 ps clock to output as a flop's
-Ain [CLK rstn_a en_a w17_a w16_a w15_a w14_a w13_a w12_a w11_a w10_a w9_a w8_a w7_a w6_a w5_a
-+ w4_a w3_a w2_a w1_a w0_a] [clk_d rstn_d en_d w17_d w16_d w15_d w14_d w13_d w12_d w11_d w10_d
-+ w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] seq_in
-Aseq [clk_d rstn_d en_d w17_d w16_d w15_d w14_d w13_d w12_d w11_d w10_d w9_d w8_d w7_d w6_d
-+ w5_d w4_d w3_d w2_d w1_d w0_d] [pdbi_d vari_d lasti_d k5_d k4_d k3_d k2_d k1_d k0_d] stile_seq
+Ain [CLK rstn_a en_a hold_a kh5_a kh4_a kh3_a kh2_a kh1_a kh0_a w17_a w16_a w15_a w14_a w13_a
++ w12_a w11_a w10_a w9_a w8_a w7_a w6_a w5_a w4_a w3_a w2_a w1_a w0_a]
++ [clk_d rstn_d en_d hold_d kh5_d kh4_d kh3_d kh2_d kh1_d kh0_d w17_d w16_d w15_d w14_d w13_d
++ w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] seq_in
+Aseq [clk_d rstn_d en_d hold_d kh5_d kh4_d kh3_d kh2_d kh1_d kh0_d w17_d w16_d w15_d w14_d w13_d
++ w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d]
++ [pdbi_d vari_d lasti_d k5_d k4_d k3_d k2_d k1_d k0_d] stile_seq
 Aout [pdbi_d vari_d lasti_d k5_d k4_d k3_d k2_d k1_d k0_d] [pdbi_s vari_s lasti_s k5_s k4_s k3_s
 + k2_s k1_s k0_s] seq_out
 .model seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)

@@ -2,16 +2,18 @@
 #   make -C rtl            the d_cosim library build/cosim/stile_seq_cosim.so (Verilator, vlnggen)
 #   make -C rtl check      Verilator lint, then the self-check tb/seq_check.sv in Icarus
 #   make -C rtl smoke      ngspice loads the library and must see the expected K and L sequence
+#   make -C rtl reset      the reset test tb/seq_reset.sv in Icarus: prints unknown_outputs
 SHELL   := /bin/bash
 ROOT    := $(abspath $(CURDIR)/..)
 BUILD   := $(ROOT)/build
-RTL     := $(ROOT)/rtl/stile_seq.sv $(ROOT)/rtl/stile_seq_phase.sv
+RTL     := $(ROOT)/rtl/stile_seq.sv $(ROOT)/rtl/stile_seq_phase.sv $(ROOT)/rtl/stile_seq_add6.sv
 WRAPPER := $(ROOT)/rtl/cosim/stile_seq_cosim.v
 TB      := $(ROOT)/tb/seq_check.sv
 
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/stile_seq_cosim.so
 CHECK_DIR := $(BUILD)/seq_check
+RESET_DIR := $(BUILD)/seq_reset
 SMOKE_DIR := $(BUILD)/seq_smoke
 
 VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
@@ -20,7 +22,7 @@ IVERILOG  ?= iverilog
 VVP       ?= vvp
 VERILATOR ?= verilator
 
-.PHONY: all cosim check lint smoke clean
+.PHONY: all cosim check lint smoke reset clean
 
 all: cosim
 
@@ -49,6 +51,14 @@ check: lint
 	  && ! grep -q '^FAIL' $(CHECK_DIR)/seq_check.log \
 	  || { echo "check: failed"; exit 1; }
 
+# the figure's line must be there: a run that did not reach it fails
+reset:
+	@mkdir -p $(RESET_DIR)
+	@$(IVERILOG) -g2012 -Wall -o $(RESET_DIR)/seq_reset $(ROOT)/tb/seq_reset.sv $(RTL)
+	@set -o pipefail; $(VVP) -n $(RESET_DIR)/seq_reset | grep -v 'finish called' | tee $(RESET_DIR)/seq_reset.log
+	@grep -Eq '^unknown_outputs = [0-9]+$$' $(RESET_DIR)/seq_reset.log \
+	  || { echo "reset: no unknown_outputs line" >&2; exit 1; }
+
 smoke: $(COSIM_LIB)
 	mkdir -p $(SMOKE_DIR)
 	cd $(ROOT) && $(NGSPICE) -b rtl/cosim/smoke.sp > $(SMOKE_DIR)/smoke.log 2>&1 || true
@@ -58,4 +68,4 @@ smoke: $(COSIM_LIB)
 	  || { echo "smoke: failed, see $(SMOKE_DIR)/smoke.log"; exit 1; }
 
 clean:
-	rm -rf $(COSIM_DIR) $(CHECK_DIR) $(SMOKE_DIR)
+	rm -rf $(COSIM_DIR) $(CHECK_DIR) $(RESET_DIR) $(SMOKE_DIR)

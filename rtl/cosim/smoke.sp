@@ -10,7 +10,7 @@ ven en 0 pwl(0 0 22n 0 22.05n 1.2)
 aclk [clk rst_n en] [clk_d rst_n_d en_d] to_logic
 .model to_logic adc_bridge(in_low=0.4 in_high=0.8 rise_delay=1p fall_delay=1p)
 
-* W = 86016: bits 16, 14, 12 high
+* W = 86016: bits 16, 14, 12 high; hold and kh low
 aw1 w16_d one
 aw2 w14_d one
 aw3 w12_d one
@@ -18,7 +18,8 @@ aw0 zero_d zero
 .model one d_pullup(load=0)
 .model zero d_pulldown(load=0)
 
-aseq [clk_d rst_n_d en_d zero_d w16_d zero_d w14_d zero_d w12_d
+aseq [clk_d rst_n_d en_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d
++     zero_d w16_d zero_d w14_d zero_d w12_d
 +     zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d]
 +    [pdbi_d vari_d lasti_d k5_d k4_d k3_d k2_d k1_d k0_d] seq
 .model seq d_cosim(simulation="build/cosim/stile_seq_cosim.so" delay=20p)
