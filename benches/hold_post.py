@@ -8,8 +8,8 @@ count. Prints:
   edges_per_cycle_max  most OUT rising edges in one cycle, edges before the first cycle included
   edges_per_cycle_min  fewest OUT rising edges in one cycle: a lost edge gives 0
   code_errors          cycles whose K is not KH or whose length is not 4 states
-  rst_margin_ns        least time from OUTL setting to RST rising in the same cycle; -1 when a
-                       cycle's OUTL does not set before its reset
+  rst_margin_ns        least time from OUTL setting to RST rising in the same cycle, negative
+                       when OUTL sets after RST has risen; -1 when OUTL does not set at all
   period_min_ns, period_max_ns   OUT periods after the first cycle
 Missing data or fewer than 8 cycles exit non-zero.
 """
@@ -73,7 +73,7 @@ def main():
         resets = [r for r in rst if a <= r < b]
         if not resets:
             fail(f"no reset in the cycle from {a * 1e9:.3f} ns")
-        sets = [t for t in outl if a <= t < resets[0]]
+        sets = [t for t in outl if a <= t < b]
         margins.append(resets[0] - sets[0] if sets else -1e-9)
     early = sum(t < windows[0][0] for t in out)
     periods = [b - a for a, b in zip(out, out[1:]) if a >= windows[0][0]]

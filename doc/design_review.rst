@@ -62,8 +62,8 @@ function), major (a row or budget is missed), minor (a bench or document is wron
    * - R5
      - code jumps in code-hold give 3.77 ns periods
      - major
-     - not built: code-hold comes with the model and logic issue
-     - pending code_hold
+     - HOLD and KH through two flops, KH taken when two samples agree; L computed once after the code-hold point, 4 or 5 on any jump
+     - `make check` hold cases: 465 jumps with the rule, every KH code stepped, a one-clock KH glitch not taken, 100 exits continuing from the held phase, least period 255 T/64; without the rule the same bench gives 192 T/64
    * - B1
      - retiming flops cost 190 uA
      - major
@@ -97,8 +97,8 @@ function), major (a row or budget is missed), minor (a bench or document is wron
    * - S4
      - code-hold entry gives 3.75 ns
      - major
-     - rule written at the code-hold point: on any jump L = 4 if p_next >= p - 1, else 5
-     - pending code_hold
+     - rule at the code-hold point: on any jump L = 4 if p_next >= p - 1, else 5
+     - `make check`: entries from k = 63 with c2 = 1 into KH = 63 seen in the sequencer and kept at 4 states; hold bench at ss_1v08_m20c (KH = 0) loses every edge to the slow window (notes/seq-hold-kh0-slow.md)
    * - S5
      - wakeup did not count the time OUT is held low
      - minor

@@ -54,13 +54,19 @@ module stile_seq (
   logic [START_STATES:0] sc;
   logic [5:0]            left;
   logic [2:0]            st;
-  logic                  open_next, phase_clr;
+  logic                  open_next, phase_clr, snap;
+  logic                  go, close_next, st0_next, clr_next, prime;
+  // open_k is open_next for k alone (pdbi is high in every state that opens a cycle), and
+  // clr_ctl is phase_clr for this block's own decodes (pdbi is high through the start count):
+  // second flops that synthesis keeps apart
+  logic                  open_k, clr_ctl;
   logic [5:0]            k_slot;
   logic [3:0]            len_slot;
 
   stile_seq_phase u_phase (
       .clk     (clk),
       .clr     (phase_clr),
+      .snap    (snap),
       .st0     (st[0]),
       .st1     (st[1]),
       .st2     (st[2]),
@@ -73,10 +79,13 @@ module stile_seq (
 
   // each event is decided one state early, from the stop the next edge will see: a cycle
   // opens (open_next) or the sequencer stops (close_next); go leaves the off state
-  logic go, close_next;
-  assign go = m_off & ~stop;
+  assign go       = m_off & ~stop;
+  assign st0_next = open_next | prime;
+  assign clr_next = hard | m_off | (clr_ctl & ~sc[11]);
+
   always_ff @(posedge clk) begin
     open_next  <= ~hard & ~close_next & ~stop_next & ((m_start & sc[1]) | (m_run & left[1]));
+    open_k     <= ~hard & ~close_next & ~stop_next & pdbi & ((m_start & sc[1]) | (m_run & left[1]));
     close_next <= ~hard & ~close_next & stop_next & (m_start | (m_run & left[1]));
   end
 
@@ -88,14 +97,17 @@ module stile_seq (
     vari    <= ~hard & ~close_next & (open_next | go | (m_start & ~sc[1]));
     lasti   <= ~hard & ~close_next & (go | (m_start & ~open_next) | (m_run & left[1]));
     if (hard | close_next) k <= '0;
-    else if (open_next)    k <= k_slot;
+    else if (open_k)       k <= k_slot;
 
     // the start count; three priming passes of the phase path end with the lead-in, and the
     // path is held at index 0 until shortly before them
     sc[START_STATES] <= go;
     for (int i = 0; i < START_STATES; i++) sc[i] <= sc[i+1] & m_start;
-    st        <= {st[1:0], open_next | (m_start & (sc[9] | sc[6] | sc[3]))};
-    phase_clr <= hard | m_off | (phase_clr & ~sc[11]);
+    prime     <= sc[10] | sc[7] | sc[4];
+    st        <= {st[1:0], st0_next};
+    phase_clr <= clr_next;
+    clr_ctl   <= hard | m_off | (clr_ctl & ~sc[11] & pdbi);
+    snap      <= st0_next | clr_next;
     left      <= open_next ? {len_slot, 2'b00} : (left >> 1);
   end
 

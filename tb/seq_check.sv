@@ -351,7 +351,8 @@ module seq_check;
 
   // ---- code-hold ----------------------------------------------------------------------------
   // The pins reach the phase path through the synchronisers: hold_s in state r is the pin at
-  // edge r - 1, and kh_s takes the pin of edge r - 3 when the pins of edges r - 2 and r - 3 agree.
+  // edge r - 1, and kh_s takes the pin of edge r - 3 when the pins of edges r - 2 and r - 3
+  // agree; an index takes hold_s of its first state and kh_s of the state before.
   int  hs[MAXR], khs[MAXR];
   int  n_entry64 = 0;      // hold entries from Q = 64 (k = 63 with c2 = 1), seen inside the DUT
 
@@ -372,10 +373,10 @@ module seq_check;
       else if (r > 0) khs[r] = khs[r - 1];
     end
     // flags of each index: index 0 at the end of the clear, 1..3 the priming passes
-    hn[0] = hs[s + START_STATES - 11]; khn[0] = khs[s + START_STATES - 11];
+    hn[0] = hs[s + START_STATES - 11]; khn[0] = khs[s + START_STATES - 12];
     for (n = 1; n < ncyc; n++) begin
       r = (n >= 4) ? cstart[n - 4] : s + START_STATES - 8 + 3 * (n - 1);
-      hn[n] = hs[r]; khn[n] = khs[r];
+      hn[n] = hs[r]; khn[n] = khs[r - 1];
     end
     bad_p = 0; bad_l = 0; bad_e = 0; nj = 0; ne = 0; nh = 0; maxerr = 0.0;
     for (n = 1; n < ncyc; n++) begin

@@ -125,7 +125,7 @@ that failed stands in signoff/pending with its reason, which is where this step 
 |---|---|
 | spice/ | the analog blocks, one a file: sc_bias, sc_vref, sc_core, sc_comp, sc_drv (the signed-off leaf cells); sc_top joins them and includes sc_top_wires (routes between the blocks, the kit's cparasitic) |
 | layout/ | sc_core.tcl, the Magic Tcl script that draws the core from the kit's generators (`make layout`, GDS under build/); sc_core_png.py renders doc/sc_core_layout.png (`make layout-png`) |
-| rtl/ | the sequencer stile_seq (stile_seq.sv, stile_seq_phase.sv), its d_cosim wrapper (rtl/cosim), rtl/Makefile |
+| rtl/ | the sequencer stile_seq (stile_seq.sv, stile_seq_phase.sv, stile_seq_add6.sv), its d_cosim wrapper (rtl/cosim), rtl/Makefile |
 | tb/ | the sequencer's self-check (P and L sequences of architecture section 2), `make check` |
 | benches/ | plain ngspice decks, with Python post scripts where a figure needs the waveforms; benches/crossed/ holds the crossed-corner configuration (`make crossed`, not in CI) |
 | signoff/ | stile_clock.toml (kind models: every row, sc_core extracted), sc_core.toml (kind analog: the drawn core's DRC, LVS and INL), the unchanged copies of the locked limits, pending |
