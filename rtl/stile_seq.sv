@@ -4,8 +4,8 @@
 // A cycle of L states sends vari in its first and lasti in its last. On en, pdbi rises with
 // START_STATES states of vari = lasti = 1 (sc_drv's START), then a lead-in state with
 // lasti = 1 alone, so the K latches open before the first VAR. Disable or a logic reset
-// finishes the running cycle, then drops pdbi. rst_n low for RST_PIPE clocks clears every
-// register, whatever their state.
+// finishes the running cycle, then drops pdbi. rst_n low for RST_PIPE + 2 clocks clears the
+// controller and the phase path from any state.
 `timescale 1ps / 1ps
 
 module stile_seq (
@@ -85,7 +85,8 @@ module stile_seq (
 
   always_ff @(posedge clk) begin
     open_next  <= ~hard & ~close_next & ~stop_next & ((m_start & sc[1]) | (m_run & left[1]));
-    open_k     <= ~hard & ~close_next & ~stop_next & pdbi & ((m_start & sc[1]) | (m_run & left[1]));
+    open_k     <= ~hard & ~close_next & ~stop_next & pdbi
+                  & ((m_start & sc[1]) | (m_run & left[1]));
     close_next <= ~hard & ~close_next & stop_next & (m_start | (m_run & left[1]));
   end
 

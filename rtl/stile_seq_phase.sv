@@ -5,8 +5,9 @@
 // carry c1 of index j - 2 and give Q_j = top_j + c2_{j-2}, so
 //   P_j = sum(W[17:12] up to j) + sum(c1 up to j - 2) + c2_{j-2},
 // a MASH 1-1 whose fraction arrives two cycles after the integer code. Every adder is a
-// six-bit slice of three states (stile_seq_add6), so no path spans more than two gates.
-// The slot (K, L) of index j - 1 is written at st1 of the third cycle after W_j was sampled.
+// six-bit slice of three states (stile_seq_add6), so each loop closes within a cycle of three
+// states. The slot (K, L) of index j - 1 is written at st1 of the third cycle after W_j was
+// sampled, and taken when the next cycle opens.
 `timescale 1ps / 1ps
 
 module stile_seq_phase (

@@ -3,7 +3,7 @@
 **Seen.** The hold bench (benches/hold.sp: sc_top on transistors, the sequencer through d_cosim,
 HOLD high from EN on, KH = 0, so every cycle is p = 63 with L = 4, the latest crossing) at
 ss_1v08_m20c: no OUT edge in any of the nine cycles after the start count; in each, OUTL sets
-0.14 to 0.15 ns after RST has risen (rst_margin_ns -0.154, build/hold_ss3). K and L were right
+0.14 to 0.15 ns after RST has risen (rst_margin_ns -0.154, build/hold_ss4, 4.5 CPU-minutes). K and L were right
 in every cycle (code_errors 0). At tt_1v20_27c every cycle keeps its one edge, OUTL 0.347 ns
 before RST (build/hold_tt).
 

@@ -47,9 +47,12 @@ at 50% utilisation, global placement, the platform's setRC wire RC, `repair_desi
 `repair_timing -setup -setup_margin 0.15`, detailed placement, flop-to-flop setup with
 `set_timing_derate -late 1.05`, clock 1.25 ns, ideal clock, no input or output delays.
 
-**After.** WNS between -0.00 and +0.08 ns over the last three netlists of the same RTL
-family (placement noise), TNS 0; the worst paths are the strobes that load 20 to 30 flops
-(snap, en_st1, en_q: a flop, three buffers, a two-gate multiplexer) and the controller's
-snap decode. The +0.15 ns aimed at for routing is not reached in this estimate; the stock
-flow's own figure is what the flow rows judge. The sequencer grew from 126 to 464 flops
-(five adder blocks of 43, their free-running steps included).
+**After.** On the committed RTL: setup WNS +0.02 ns, TNS 0, 69 of 467 endpoints within
++0.15 ns; hold at the fast Liberty (sg13g2_stdcell_fast_1p32V_m40C, ideal clock, 5% early
+derate) WNS +0.12 ns. Netlists of the same design a step earlier read between -0.11 and +0.08
+ns, so placement moves the figure by about 0.1 ns. The paths left are the strobes that load 15
+to 25 flops (snap, en_st1, en_q, st1 | clr_d, open_next: a flop, two or three buffers, a
+two-gate multiplexer) and the controller's decodes of hard and the start count. The +0.15 ns
+aimed at for routing is not reached in this estimate; the stock flow's own figure is what the
+flow rows judge. The sequencer grew from 126 to 467 flops (five adder blocks of 43, their
+free-running steps included).
