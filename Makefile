@@ -8,6 +8,8 @@
 #                   device's margin into saturation
 #   make bench B=NAME [CORNER=...]   one bench at one corner while designing
 #   make crossed    each block's shortest bench at the crossed corners (benches/crossed), not in CI
+#   make flow       the sequencer through the stock OpenROAD flow (FLOW_HOME) and its slow and fast
+#                   timing: route_violations, slack_slow_ns, slack_fast_ns, derate_pct (build/flow)
 SHELL := /bin/bash
 WORD ?= 116508
 CORNER ?= tt_1v20_27c
@@ -15,7 +17,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim check run test headroom bench clean layout layout-png crossed
+.PHONY: all cosim check run test headroom bench clean layout layout-png crossed flow
 
 all: cosim layout
 
@@ -46,6 +48,9 @@ bench: cosim
 
 crossed: cosim layout
 	signoff sim benches/crossed/crossed.toml bias_wake dac_dc comp_delay drv_tran -j $(JOBS) --out build/crossed
+
+flow:
+	bash flow/run.sh
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sc_core.tcl
