@@ -11,8 +11,9 @@ work=$out/work
 rm -rf "$out"
 mkdir -p "$work" "$out/home" "$out/tmp"
 
-# the tools see a home and a temporary folder of their own; abc hangs where TERM is unset
-export HOME=$out/home TMPDIR=$out/tmp TERM=${TERM:-dumb}
+# the tools see a home and a temporary folder of their own; abc's line editor hangs on a
+# command longer than the terminal's width, 80 columns unless told (notes/flow-abc-hang.md)
+export HOME=$out/home TMPDIR=$out/tmp COLUMNS=1000
 flow_make=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
            NUM_CORES=2)
 
