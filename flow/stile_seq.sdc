@@ -14,8 +14,8 @@ set_timing_derate -early 0.95 -net_delay
 set inputs [all_inputs -no_clocks]
 
 # rst_n, en, w (and hold, kh) are asynchronous or quasi-static and reach a flop at once:
-# half a period outside leaves about 0.4 ns at slow from the pin to that flop, which keeps
-# the bits of a bus within one state of each other
+# half a period outside leaves the other half, with the clock tree's latency less the setup,
+# from the pin to that flop, so the bits of a bus reach their flops within one state
 set_input_delay -clock clk -max [expr {0.5 * $clk_period}] $inputs
 # no launch edge outside: a change right at the clock is the synchroniser's case, not a hold miss
 set_input_delay -clock clk -min 0 $inputs

@@ -16,4 +16,8 @@ TMPDIR was 28 characters, short enough.
 **Fix.** run.sh exports COLUMNS=1000, so the temporary files stay under build/ whatever the
 clone's path.
 
-**After.** The clean-clone run: see the flow bench's figures in notes/flow-seq-slow-setup.md.
+**After.** The clean clone of fca4ccb, empty HOME, TERM unset: `signoff sim
+signoff/stile_clock.toml flow --out build/fl` finished in 7.0 minutes (9.8 CPU-minutes, the
+machine's load average about 6) with the same figures as the worktree's run
+(route_violations = 0, slack_slow_ns = -0.8378, slack_fast_ns = 0.1007, derate_pct = 5.00);
+HOME stayed empty.

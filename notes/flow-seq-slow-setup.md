@@ -1,7 +1,8 @@
 # flow: the first-cut sequencer misses 1.25 ns at slow by 0.84 ns, placed and routed (open)
 
 **Seen.** `signoff sim signoff/stile_clock.toml flow --out build/fl` on the RTL of d992705
-(the first cut of `rtl/`, before the re-slice of issue 8 part 2): OpenROAD-flow-scripts on
+(the first cut of `rtl/`, before the re-slice of issue 8 part 2), in the worktree and again in a
+clean clone of fca4ccb with the same figures: OpenROAD-flow-scripts on
 ihp-sg13g2, routed with no violations, then one timing run with the slow Liberty alone
 (sg13g2_stdcell_slow_1p08V_125C), the flow's extraction, the committed SDC and its 5% derate.
 slack_slow_ns = -0.838, 59 of 142 endpoints failing; slack_fast_ns = 0.101 (hold, the reset
