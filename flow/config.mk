@@ -22,8 +22,9 @@ export PLACE_DENSITY    = 0.60
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# hold repaired 50 ps beyond zero at the fast corner
-export HOLD_SLACK_MARGIN = 0.05
+# hold repaired 50 ps beyond zero at the fast corner, setup 100 ps beyond zero at the slow one
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.1
 
 # the platform's tracks miss the cells' grid: 0.48 by 0.42 on Metal1 to Metal5
 export MAKE_TRACKS   = $(STILE_ROOT)/flow/make_tracks.tcl

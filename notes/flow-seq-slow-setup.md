@@ -1,4 +1,4 @@
-# flow: the first-cut sequencer misses 1.25 ns at slow by 0.84 ns, placed and routed (open)
+# flow: the first-cut sequencer misses 1.25 ns at slow by 0.84 ns, placed and routed
 
 **Seen.** `signoff sim signoff/stile_clock.toml flow --out build/fl` on the RTL of d992705
 (the first cut of `rtl/`, before the re-slice of issue 8 part 2), in the worktree and again in a
@@ -40,3 +40,12 @@ magic-derived OpenRCX rules (libs.tech/librelane/openrcx) carries about 30% more
 per net: slack at slow -1.11 ns with its nominal rules and -1.17 ns with its max rules; with the
 flow's rules scaled by +11% (adjust_rc) it is -0.86 ns. Hold at fast is 0.10 ns in every case.
 The re-slice should close with a margin of about 0.3 ns at slow to stand under either extraction.
+
+**After.** The re-sliced RTL (notes/seq-timing-6bit-slices.md), `bash flow/run.sh` in the
+working tree after the merge of the logic and flow branches: route_violations 0, slack_slow_ns
+-0.0022 (one endpoint, from the reset flop `hard` through its buffer tree and three gates to
+`open_k`), slack_fast_ns 0.1038, derate_pct 5.00. With SETUP_SLACK_MARGIN = 0.1 in
+flow/config.mk, so that the flow's repair works to 0.1 ns past zero as it does for hold:
+slack_slow_ns 0.0261 (u_phase.clr_d to u_phase.kh1[1]), slack_fast_ns 0.1021, no routing
+violation (build/flow of the same tree). The margin is small: under the kit's own heavier
+extraction rules, above, it would not hold.
