@@ -4,6 +4,10 @@
 #   make run        the main job: the whole synthesizer at typical, WORD (default 116508 = 180 MHz)
 #   make test       what CI runs: signoff run on each configuration in signoff/, then the pending list
 #   make check      the sequencer's self-check (P and L sequences of architecture section 2)
+#   make model      the real-number model (Icarus), build/model
+#   make model-test the spectrum code's own tests (tests/cases)
+#   make sweep      the model at typical over 200 words from 160 to 200 MHz: doc/model_sweep.csv,
+#                   not in CI
 #   make headroom   DC operating point at ss_1v08_m20c, CAP at 0.27 V: each DAC and comparator
 #                   device's margin into saturation
 #   make bench B=NAME [CORNER=...]   one bench at one corner while designing
@@ -15,15 +19,24 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim check run test headroom bench clean layout layout-png crossed
+.PHONY: all cosim model model-test sweep check run test headroom bench clean layout layout-png crossed
 
-all: cosim layout
+all: cosim model layout
 
 cosim:
 	$(MAKE) -C rtl cosim
 
 check: cosim
 	$(MAKE) -C rtl check
+
+model:
+	$(MAKE) -C model
+
+model-test:
+	$(MAKE) -C model test
+
+sweep: model
+	$(MAKE) -C model sweep
 
 run: cosim
 	mkdir -p build

@@ -30,6 +30,10 @@ module stile_seq (
     input  logic        rst_n,    // logic reset, active low (asynchronous pin, synchronised)
     input  logic        en,       // enable (asynchronous pin, synchronised)
     input  logic [17:0] w,        // frequency word: M = 4 + w / 2^18
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic        hold,     // code-hold (taken in by the code-hold work, unused here)
+    input  logic [5:0]  kh,       // code-hold's K (unused here)
+    /* verilator lint_on UNUSEDSIGNAL */
     output logic        pdbi,     // power-up request to sc_drv (retimed there to PDB)
     output logic        vari,     // VAR state, one state ahead
     output logic        lasti,    // last state of the cycle, one state ahead

@@ -14,6 +14,8 @@ module stile_seq_cosim (
       .rst_n(din[19]),
       .en   (din[18]),
       .w    (din[17:0]),
+      .hold (1'b0),
+      .kh   (6'd0),
       .pdbi (dout[8]),
       .vari (dout[7]),
       .lasti(dout[6]),
