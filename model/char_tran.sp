@@ -2,10 +2,14 @@ model characterisation, transient: ramp start, var length, comparator delay at t
 * sc_top driven by pattern sources, no sequencer, from the start count's settled operating
 * point (.ic on the flops and K latches, as the pattern bench starts). States as the sequencer
 * sends them, one state ahead, changing 0.1 ns after CLK rises: one of start, a lead-in,
-* then four cycles of L = 4 with K = 0, 63, 0, 32. The first only brings the comparator to its
-* running state (without it the next delay is 30 ps longer at tt); the other three are
-* measured. Xtop is the first kit device of the deck, as the blocks are in model/char_dc.sp,
-* so that both decks draw the same mismatch sample.
+* then cycles (K, L) = (63, 4) (32, 5) (63, 4) (32, 4) (0, 5). The first brings the comparator
+* to its running state; the second, third and fifth are measured, the last with L = 5, as its
+* latest crossing misses the reset of L = 4 at ss_1v08_m20c (signoff/pending, pattern_margin).
+* Each measured cycle comes 5.6 to 5.65 ns after the crossing before it, as in running near
+* 180 MHz, so the three delays differ by the ramp's start alone: the delay at K = 0 moves by 23 ps
+* at tt with the time since the last crossing, which the model does not take
+* (notes/model-comparator-history.md). Xtop is the first kit device of the deck, as the blocks
+* are in model/char_dc.sp, so that both decks draw the same mismatch sample.
 * Prints, per measured cycle, the CLK edge that opens its VAR state, CAP crossing V_REF's
 * settled level, OUTL and OUT rising, OUT falling, RST rising (each in ps after that edge), and
 * the ramp's slope.
@@ -28,22 +32,24 @@ Vpdbi PDBIs 0 pwl(0.000n {vdd})
 Rpdbi PDBIs PDBI 1k
 Cpdbi PDBI 0 5f
 Vvari VARIs 0 pwl(0.000n {vdd} 0.400n {vdd} 0.450n 0 1.650n 0 1.700n {vdd} 2.900n {vdd}
-+ 2.950n 0 6.650n 0 6.700n {vdd} 7.900n {vdd} 7.950n 0 11.650n 0 11.700n {vdd} 12.900n {vdd}
-+ 12.950n 0 16.650n 0 16.700n {vdd} 17.900n {vdd} 17.950n 0 21.650n 0 21.700n {vdd})
++ 2.950n 0 6.650n 0 6.700n {vdd} 7.900n {vdd} 7.950n 0 12.900n 0 12.950n {vdd} 14.150n {vdd}
++ 14.200n 0 17.900n 0 17.950n {vdd} 19.150n {vdd} 19.200n 0 22.900n 0 22.950n {vdd}
++ 24.150n {vdd} 24.200n 0 29.150n 0 29.200n {vdd})
 Rvari VARIs VARI 1k
 Cvari VARI 0 5f
 Vlasti LASTIs 0 pwl(0.000n {vdd} 1.650n {vdd} 1.700n 0 5.400n 0 5.450n {vdd} 6.650n {vdd}
-+ 6.700n 0 10.400n 0 10.450n {vdd} 11.650n {vdd} 11.700n 0 15.400n 0 15.450n {vdd}
-+ 16.650n {vdd} 16.700n 0 20.400n 0 20.450n {vdd} 21.650n {vdd} 21.700n 0)
++ 6.700n 0 11.650n 0 11.700n {vdd} 12.900n {vdd} 12.950n 0 16.650n 0 16.700n {vdd}
++ 17.900n {vdd} 17.950n 0 21.650n 0 21.700n {vdd} 22.900n {vdd} 22.950n 0 27.900n 0
++ 27.950n {vdd} 29.150n {vdd} 29.200n 0)
 Rlasti LASTIs LASTI 1k
 Clasti LASTI 0 5f
 * K5 alone carries the last cycle's 32; K4..K0 one source, each line through its own 1 kOhm
 * and 5 fF
-Vk5 K5s 0 pwl(0.000n 0 6.650n 0 6.700n {vdd} 11.650n {vdd} 11.700n 0 16.650n 0 16.700n {vdd}
-+ 21.650n {vdd} 21.700n 0)
+Vk5 K5s 0 pwl(0.000n 0 1.650n 0 1.700n {vdd} 22.900n {vdd} 22.950n 0)
 Rk5 K5s K5 1k
 Ck5 K5 0 5f
-Vk K4s 0 pwl(0.000n 0 6.650n 0 6.700n {vdd} 11.650n {vdd} 11.700n 0)
+Vk K4s 0 pwl(0.000n 0 1.650n 0 1.700n {vdd} 6.650n {vdd} 6.700n 0 12.900n 0 12.950n {vdd}
++ 17.900n {vdd} 17.950n 0)
 Rk4 K4s K4 1k
 Ck4 K4 0 5f
 Rk3 K4s K3 1k
@@ -66,16 +72,16 @@ Cout OUT 0 50f
 
 .save v(VDDA) v(CLK) v(OUT) v(xtop.cap) v(xtop.vref) v(xtop.rst) v(xtop.xdrv.outl)
 .control
-tran 5p 24n 0 20p
+tran 5p 32.75n 0 20p
 let vh = v(vdda)[0]/2
 * V_REF settled: the start count holds it still, so its value at t = 0 is the op's
 let vref0 = v(xtop.vref)[0]
 let v50 = 0.5*vref0
 let v90 = 0.9*vref0
-* K = 63, 0, 32: VAR opening at CLK 50% near 7.825, 12.825, 17.825 ns
-meas tran tc_63 when v(CLK)=$&vh rise=1 td=7.6n
-meas tran tc_0 when v(CLK)=$&vh rise=1 td=12.6n
-meas tran tc_32 when v(CLK)=$&vh rise=1 td=17.6n
+* measured cycles K = 32, 63, 0: VAR opening at CLK 50% near 7.825, 14.075, 24.075 ns
+meas tran tc_63 when v(CLK)=$&vh rise=1 td=13.85n
+meas tran tc_0 when v(CLK)=$&vh rise=1 td=23.85n
+meas tran tc_32 when v(CLK)=$&vh rise=1 td=7.6n
 meas tran tx_63 when v(xtop.cap)=$&vref0 rise=1 td=tc_63
 meas tran tx_0 when v(xtop.cap)=$&vref0 rise=1 td=tc_0
 meas tran tx_32 when v(xtop.cap)=$&vref0 rise=1 td=tc_32
