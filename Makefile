@@ -5,6 +5,10 @@
 #   make test       what CI runs: signoff run on each configuration in signoff/, then the pending list
 #   make check      the sequencer's self-check (P and L sequences of architecture section 2)
 #   make logic-reset  the sequencer's reset test in Icarus (bench logic_reset): unknown_outputs
+#   make model      the real-number model (Icarus), build/model
+#   make model-test the spectrum code's own tests (tests/cases)
+#   make sweep      the model at typical over 200 words from 160 to 200 MHz: doc/model_sweep.csv,
+#                   not in CI
 #   make headroom   DC operating point at ss_1v08_m20c, CAP at 0.27 V: each DAC and comparator
 #                   device's margin into saturation
 #   make bench B=NAME [CORNER=...]   one bench at one corner while designing
@@ -18,9 +22,9 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim check logic-reset run test headroom bench clean layout layout-png crossed flow
+.PHONY: all cosim model model-test sweep check logic-reset run test headroom bench clean layout layout-png crossed flow
 
-all: cosim layout
+all: cosim model layout
 
 cosim:
 	$(MAKE) -C rtl cosim
@@ -30,6 +34,14 @@ check: cosim
 
 logic-reset:
 	@$(MAKE) -s --no-print-directory -C rtl reset
+model:
+	$(MAKE) -C model
+
+model-test:
+	$(MAKE) -C model test
+
+sweep: model
+	$(MAKE) -C model sweep
 
 run: cosim
 	mkdir -p build
