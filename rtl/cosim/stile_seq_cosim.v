@@ -16,8 +16,6 @@ module stile_seq_cosim (
       .hold (din[24]),
       .kh   (din[23:18]),
       .w    (din[17:0]),
-      .hold (1'b0),
-      .kh   (6'd0),
       .pdbi (dout[8]),
       .vari (dout[7]),
       .lasti(dout[6]),
