@@ -90,6 +90,8 @@ while c < 64
   end
   op
   let i = i(vcap)
+  let i_code_ua = i*1e6
+  echo "dac_code $&c current_ua $&i_code_ua"
   let lsb = $iall/64
   let inl = abs(i - c*lsb)/lsb
   let inlmax = max($maxinl, inl)

@@ -129,12 +129,17 @@ def main():
     print("output periods from EN (ns): " + " ".join(f"{p * 1e9:.4f}" for p in periods))
     print("sequencer phases p from EN: " + " ".join(map(str, phases)))
     print(f"ideal period M*T = {ideal * 1e9:.5f} ns, M = {m:.6f}, f0 = {1e-6 / ideal:.4f} MHz")
+    # each edge's cycle (the window that holds it), its phase code and its delay from the
+    # clock edge that opened the cycle's VAR state, for the datasheet's plot
     with open(os.path.join(folder, "periods.csv"), "w") as handle:
-        handle.write("n,t_edge_ns,period_ns,ideal_edge_ns\n")
+        handle.write("n,t_edge_ns,period_ns,ideal_edge_ns,p,delay_ns\n")
         for n, t in enumerate(out):
             period = f"{periods[n] * 1e9:.5f}" if n < len(periods) else ""
             ideal_t = f"{ideal_edges[n] * 1e9:.5f}" if n < len(ideal_edges) else ""
-            handle.write(f"{n + 1},{t * 1e9:.5f},{period},{ideal_t}\n")
+            cycle = next((i for i, (a, b) in enumerate(windows) if a <= t < b), None)
+            code = str(phases[cycle]) if cycle is not None else ""
+            delay = f"{(t - windows[cycle][0]) * 1e9:.5f}" if cycle is not None else ""
+            handle.write(f"{n + 1},{t * 1e9:.5f},{period},{ideal_t},{code},{delay}\n")
     print(f"fout_err_ppm = {fout_err:.2f}")
     print(f"fout_digital_ppm = {fout_digital:.2f}")
     if word % 4096 == 0:
