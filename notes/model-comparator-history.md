@@ -28,3 +28,8 @@ edges now differ from the transistors' by 6.4 and 10.4 ps alternately at 131072 
 17 ps alternation left) and by -2.4 to 19.9 ps over the window at 116508; the largest spur
 over the twelve words is -41.9 dBc (131072). The characterisation's transient takes 5 cycles
 instead of 4, about 2.2 CPU-minutes with the dc runs.
+
+With mismatch, the 20 fixed-seed samples at tt_1v20_27c (build/ms20) give -43.69 to -36.40
+dBc, the worst at word 131072 in sample 8, 0.4 dB inside the -36 dBc row. At that word the
+model's alternation was 4 ps larger than the transistors' without mismatch (21 against 17 ps
+peak to peak), about 1.8 dB on the spur, so the row's figure leans to the safe side there.
