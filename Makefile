@@ -7,6 +7,8 @@
 #   make logic-reset  the sequencer's reset test in Icarus (bench logic_reset): unknown_outputs
 #   make model      the real-number model (Icarus), build/model
 #   make model-test the spectrum code's own tests (tests/cases)
+#   make plots      the datasheet's plots in doc/ from the run folders of make test (doc/plots.py,
+#                   matplotlib in a virtual environment under build/)
 #   make sweep      the model at typical over 200 words from 160 to 200 MHz: doc/model_sweep.csv,
 #                   not in CI
 #   make headroom   DC operating point at ss_1v08_m20c, CAP at 0.27 V: each DAC and comparator
@@ -22,7 +24,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim model model-test sweep check logic-reset run test headroom bench clean layout layout-png crossed flow
+.PHONY: all cosim model model-test sweep plots check logic-reset run test headroom bench clean layout layout-png crossed flow
 
 all: cosim model layout
 
@@ -39,6 +41,11 @@ model:
 
 model-test:
 	$(MAKE) -C model test
+
+plots:
+	python3 -m venv build/plots_venv
+	build/plots_venv/bin/pip install -q matplotlib numpy
+	build/plots_venv/bin/python doc/plots.py build/signoff/stile_clock doc
 
 sweep: model
 	$(MAKE) -C model sweep

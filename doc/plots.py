@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, from the run folders that `signoff run` leaves (make plots).
+"""The datasheet's plots, from the run folders that `signoff run` leaves (make plots, after make test).
 
     python3 doc/plots.py RUN OUT     RUN = build/signoff/stile_clock, OUT = doc
 
@@ -16,6 +16,10 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import spectrum  # noqa: E402
 
 T_NS = 1.25
 CORNERS = ["tt_1v20_27c", "ss_1v08_m20c", "ff_1v32_85c"]
@@ -107,6 +111,39 @@ def wakeup(run, out):
     save(fig, out, "wakeup.png", f"{run}/spec/synth/*_word_86016")
 
 
+def model_spectrum(run, out):
+    """The model's spectrum at word 116508 (180 MHz) in the mismatch sample whose spur was worst
+    over the model_spur words, with model_spur's record and window."""
+    worst, worst_level = None, None
+    for table in glob.glob(os.path.join(run, "spec", "model_spur", "tt_1v20_27c_sample_*", "spurs.csv")):
+        for row in rows(table):
+            if worst_level is None or float(row["spur_dbc"]) > worst_level:
+                worst, worst_level = os.path.dirname(table), float(row["spur_dbc"])
+    if worst is None:
+        fail(f"no model_spur samples in {run}")
+    pulses = spectrum.read_pulses(os.path.join(worst, "pulses_116508.txt"))
+    skip, periods = 64, 2048
+    record = pulses[skip:skip + periods]
+    start = record[0][0]
+    span = pulses[skip + periods][0] - start
+    edges = np.array([t - start for pulse in record for t in pulse])
+    signs = np.tile([1.0, -1.0], periods)
+    step = 1 / (spectrum.PAD * span)
+    carrier = periods / span
+    count = int(2.2 * carrier / step)
+    levels = spectrum.windowed_grid(edges, signs, span, count)
+    carrier_level, _ = spectrum.refine(edges, signs, span, carrier, step)
+    freqs = step * np.arange(1, count + 1)
+    sample = os.path.basename(worst)
+    fig, axis = figure(f"model spectrum of OUT at 180 MHz (word 116508), {sample.split('_')[-1]}")
+    axis.plot(freqs * 1e-6, 20 * np.log10(np.maximum(levels, 1e-30) / carrier_level), linewidth=0.4)
+    axis.axhline(-36, color="r", linewidth=0.6, linestyle="--")
+    axis.set_ylim(-120, 5)
+    axis.set_xlabel("frequency (MHz)", fontsize=8)
+    axis.set_ylabel("level (dBc), model", fontsize=8)
+    save(fig, out, "model_spectrum.png", worst)
+
+
 def main():
     if len(sys.argv) != 3:
         fail("usage: plots.py RUN OUT")
@@ -114,6 +151,7 @@ def main():
     edge_delay(run, out)
     dac_inl(run, out)
     wakeup(run, out)
+    model_spectrum(run, out)
 
 
 if __name__ == "__main__":
