@@ -16,8 +16,9 @@ Missing data or fewer than 8 cycles exit non-zero.
 import os
 import sys
 
-from waveforms import crossings, read
+from waveforms import column, crossings, read, value_at
 
+WHERE = "hold_post: hold.dat"
 T = 1.25e-9
 
 
@@ -26,22 +27,6 @@ def fail(message):
     sys.exit(1)
 
 
-def column(data, name):
-    for key in data:
-        if key.lower() in (name.lower(), f"v({name.lower()})"):
-            return data[key]
-    fail(f"no vector {name} in hold.dat (has {', '.join(data)})")
-
-
-def value_at(time, values, when):
-    lo, hi = 0, len(time) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if time[mid] <= when:
-            lo = mid
-        else:
-            hi = mid
-    return values[lo]
 
 
 def main():
@@ -50,19 +35,19 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     data = read(os.path.join(folder, "hold.dat"), "hold_post")
-    time = column(data, "time")
-    t_en = crossings(time, column(data, "en"), vddd / 2)
+    time = column(data, "time", WHERE)
+    t_en = crossings(time, column(data, "en", WHERE), vddd / 2)
     if not t_en:
         fail("EN never rose")
-    starts = [t for t in crossings(time, column(data, "lasti_s"), vddd / 2, rising=False) if t > t_en[0]]
+    starts = [t for t in crossings(time, column(data, "lasti_s", WHERE), vddd / 2, rising=False) if t > t_en[0]]
     if len(starts) < 9:
         fail(f"only {len(starts)} cycle boundaries were sent; 9 are needed")
     if starts[8] + T > time[-1]:
         fail("the run ends before the eighth cycle is over")
-    out = crossings(time, column(data, "out"), vdd / 2)
-    outl = crossings(time, column(data, "outl"), vdd / 2)
-    rst = crossings(time, column(data, "rst"), vdd / 2)
-    kbits = [column(data, f"k{i}_s") for i in range(6)]
+    out = crossings(time, column(data, "out", WHERE), vdd / 2)
+    outl = crossings(time, column(data, "outl", WHERE), vdd / 2)
+    rst = crossings(time, column(data, "rst", WHERE), vdd / 2)
+    kbits = [column(data, f"k{i}_s", WHERE) for i in range(6)]
     windows = [(a + T, b + T) for a, b in zip(starts, starts[1:]) if b + T <= time[-1]]
     counts, margins, errors = [], [], 0
     for a, b in windows:

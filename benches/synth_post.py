@@ -20,8 +20,9 @@ fout_err_ppm 1e6, so the row fails. Missing data or too few edges exit non-zero.
 import os
 import sys
 
-from waveforms import crossings, read
+from waveforms import column, crossings, read, value_at
 
+WHERE = "synth_post: synth.dat"
 T = 1.25e-9          # state period
 CYCLE_FIRST, CYCLE_LAST = 21, 44   # the 24 output periods of the frequency window
 
@@ -31,22 +32,6 @@ def fail(message):
     sys.exit(1)
 
 
-def value_at(time, values, when):
-    lo, hi = 0, len(time) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if time[mid] <= when:
-            lo = mid
-        else:
-            hi = mid
-    return values[lo]
-
-
-def column(data, name):
-    for key in data:
-        if key.lower() in (name.lower(), f"v({name.lower()})"):
-            return data[key]
-    fail(f"no vector {name} in synth.dat (has {', '.join(data)})")
 
 
 def main():
@@ -57,21 +42,21 @@ def main():
     m = 4 + word / 2 ** 18
     ideal = m * T
     data = read(os.path.join(folder, "synth.dat"), "synth_post")
-    time = column(data, "time")
-    out = crossings(time, column(data, "out"), vdd / 2)
-    t_en = crossings(time, column(data, "en"), vddd / 2)
+    time = column(data, "time", WHERE)
+    out = crossings(time, column(data, "out", WHERE), vdd / 2)
+    t_en = crossings(time, column(data, "en", WHERE), vddd / 2)
     if not t_en:
         fail("EN never rose")
     t_en = t_en[0]
     # Cycle boundaries in the sequencer's view: LASTI falls as the next cycle's VAR state is sent;
     # the driver retimes it, so the analog cycle starts one state later.
-    lasti = column(data, "lasti_s")
+    lasti = column(data, "lasti_s", WHERE)
     starts = [t for t in crossings(time, lasti, vddd / 2, rising=False) if t > t_en]
     if len(starts) < CYCLE_LAST + 2:
         fail(f"only {len(starts)} cycles were sent; the window needs {CYCLE_LAST + 2}")
     # The whole clock states between boundaries, and each cycle's code K = 63 - p.
     lengths = [round((b - a) / T) for a, b in zip(starts, starts[1:])]
-    kbits = [column(data, f"k{i}_s") for i in range(6)]
+    kbits = [column(data, f"k{i}_s", WHERE) for i in range(6)]
     codes = [sum((value_at(time, bit, t + T / 2) > vddd / 2) << i for i, bit in enumerate(kbits)) for t in starts]
     phases = [63 - k for k in codes]
     # Ideal edges: each cycle's start plus (p + 1) T/64, on the exact clock grid.
@@ -88,7 +73,7 @@ def main():
     edges_max = max(counts + [early])
     edges_min = min(counts)
     periods = [b - a for a, b in zip(out, out[1:])]
-    falls = crossings(time, column(data, "out"), vdd / 2, rising=False)
+    falls = crossings(time, column(data, "out", WHERE), vdd / 2, rising=False)
     highs = [next(f for f in falls if f > t) - t for t in out if any(f > t for f in falls)]
     lows = [next(r for r in out if r > f) - f for f in falls if f > out[0] and any(r > f for r in out)]
     if not highs or not lows:
@@ -102,7 +87,7 @@ def main():
     mean_digital = (ideal_edges[CYCLE_LAST] - ideal_edges[CYCLE_FIRST - 1]) / (CYCLE_LAST - CYCLE_FIRST + 1)
     fout_digital = abs(ideal / mean_digital - 1) * 1e6
     # Supply current over the frequency window.
-    ivdda = column(data, "ivdda")
+    ivdda = column(data, "ivdda", WHERE)
     t0, t1 = out[CYCLE_FIRST - 1], out[min(CYCLE_LAST, len(out) - 1)]
     charge = 0.0
     for i in range(1, len(time)):
@@ -111,8 +96,8 @@ def main():
             charge += -(ivdda[i - 1] + ivdda[i]) / 2 * (b - a)
     iavdd = charge / (t1 - t0)
     # Crossing margin to RST (design review D3): from each OUTL set to the next RST rise.
-    outl = crossings(time, column(data, "outl"), vdd / 2)
-    rst = crossings(time, column(data, "rst"), vdd / 2)
+    outl = crossings(time, column(data, "outl", WHERE), vdd / 2)
+    rst = crossings(time, column(data, "rst", WHERE), vdd / 2)
     margins = []
     for t in outl:
         later = [r for r in rst if r > t]
@@ -122,7 +107,7 @@ def main():
         fail("OUTL never set before a reset")
     # V_REF at the start of each cycle of the frequency window (design review R2): its drift
     # there moves every crossing of the window by x times its relative change.
-    vref = column(data, "vref")
+    vref = column(data, "vref", WHERE)
     window_starts = [t + T for t in starts[CYCLE_FIRST - 1:CYCLE_LAST + 1]]
     vref_window = [value_at(time, vref, t) for t in window_starts]
     vref_drift = max(vref_window) - min(vref_window)

@@ -27,3 +27,25 @@ def crossings(time, values, level, rising=True):
         if (a < level <= b) if rising else (a > level >= b):
             found.append(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a))
     return found
+
+
+def column(data, name, where):
+    """The vector name, or v(name), of columns read by read(); where names the script and the
+    file for the message if it is missing."""
+    for key in data:
+        if key.lower() in (name.lower(), f"v({name.lower()})"):
+            return data[key]
+    print(f"{where}: no vector {name} (has {', '.join(data)})", file=sys.stderr)
+    sys.exit(1)
+
+
+def value_at(time, values, when):
+    """The sample at or before when."""
+    lo, hi = 0, len(time) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if time[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    return values[lo]

@@ -6,8 +6,9 @@ and the test or run that covers it with its latest result. The reviews are the r
 plan (D1 to D4, R1 to R5, B1 to B3, the stile-clock design review), its second review (S1 to
 S5), the review of the first circuit (T1 to T8) and the review of the second step's plan (F1
 to F5, the stile-clock design review, last section). "CI run" is the clean-clone run of
-.ci/run on commit 1ff844a: `signoff run` on signoff/stile_clock.toml (sc_core extracted, the
-other blocks schematic) and signoff/sc_core.toml. Severity: critical (the IP fails its
+.ci/run on commit 1ff844a; "the run" is the `signoff run` of signoff/stile_clock.toml and
+signoff/sc_core.toml on commit 7032f5a (sc_core extracted, the other blocks schematic, the
+model where a row says so). Severity: critical (the IP fails its
 function), major (a row or budget is missed), minor (a bench or document is wrong).
 
 .. list-table::
@@ -63,7 +64,7 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - code jumps in code-hold give 3.77 ns periods
      - major
      - HOLD and KH through two flops, KH taken when two samples agree; L computed once after the code-hold point, 4 or 5 on any jump
-     - `make check` hold cases: 465 jumps with the rule, every KH code stepped, a one-clock KH glitch not taken, 100 exits continuing from the held phase, least period 255 T/64; without the rule the same bench gives 192 T/64
+     - `make check` hold cases: 465 jumps with the rule, every KH code stepped, a one-clock KH glitch not taken, 100 exits continuing from the held phase, least period 255 T/64; without the rule the same bench gives 192 T/64; logic_tb around the model: 0 failures over hops, code-hold entries, KH changes, exits, enable, disable and reset (the run)
    * - B1
      - retiming flops cost 190 uA
      - major
@@ -88,7 +89,7 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - OUT's falling edges on the 800 MHz grid
      - major
      - the same pulse: each fall follows its own rise
-     - out_fall_tracking 10.16 ps at most (CI run, limit 40); the model's spectrum is pending
+     - out_fall_tracking 10.16 ps at most (the run, limit 40); the model's spectrum is taken of the whole OUT waveform, both edges: spur -36.40 dBc worst of 20 samples (the run, limit -36)
    * - S3
      - RST released in the start count
      - major
@@ -98,7 +99,7 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - code-hold entry gives 3.75 ns
      - major
      - rule at the code-hold point: on any jump L = 4 if p_next >= p - 1, else 5
-     - `make check`: entries from k = 63 with c2 = 1 into KH = 63 seen in the sequencer and kept at 4 states; hold bench at ss_1v08_m20c (KH = 0) loses every edge to the slow window (notes/seq-hold-kh0-slow.md)
+     - `make check`: entries from k = 63 with c2 = 1 into KH = 63 seen in the sequencer and kept at 4 states; logic_tb meets that entry twice on the model with no period below 255 codes (the run); hold bench at ss_1v08_m20c (KH = 0) loses every edge to the slow window (the run, pending hold_edges_min; notes/seq-hold-kh0-slow.md)
    * - S5
      - wakeup did not count the time OUT is held low
      - minor

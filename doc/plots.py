@@ -55,7 +55,7 @@ def save(fig, out, name, source):
 
 
 def edge_delay(run, out):
-    fig, axis = figure("edge delay from the VAR clock edge against phase code, word 116508")
+    fig, axis = figure("edge delay from the VAR clock edge, word 116508")
     for corner in CORNERS:
         folder = os.path.join(run, "spec", "synth", f"{corner}_word_116508")
         data = [r for r in rows(os.path.join(folder, "periods.csv")) if r["p"] and int(r["n"]) >= 21]
@@ -88,7 +88,7 @@ def dac_inl(run, out):
     lsb = float(allon.group(1)) / 64
     inl = [(codes[c] - c * lsb) / lsb for c in range(64)]
     sample = os.path.basename(os.path.dirname(worst))
-    fig, axis = figure(f"DAC INL per code, extracted array, worst of 20 ({sample})")
+    fig, axis = figure(f"DAC INL, extracted array, worst of 20 (sample {sample.split('_')[-1]})")
     axis.step(range(64), inl, where="mid", linewidth=1)
     axis.set_xlabel("code K", fontsize=8)
     axis.set_ylabel("INL (LSB)", fontsize=8)

@@ -64,9 +64,13 @@ def run_ngspice(deck, folder):
         text = handle.read()
     if status != 0:
         fail(f"ngspice exited {status} on {deck} (see {log})")
+    # a failed gmin stepping is a warning when source stepping then completes the operating point
+    recovered = "source stepping completed" in text.lower()
     for bad in ("error", "failed", "no such vector", "not found"):
         for line in text.splitlines():
-            if bad in line.lower() and not line.startswith("Note:"):
+            lower = line.lower()
+            if bad in lower and not line.startswith("Note:") and not (
+                    recovered and "gmin stepping failed" in lower):
                 fail(f"{deck}: '{line.strip()}' (see {log})")
     figures = {}
     for line in text.splitlines():

@@ -14,22 +14,23 @@ A SystemVerilog sequencer (phase accumulator, pipelined MASH 1-1, four-state con
 runs in ngspice through Verilator and d_cosim. All analog devices are sg13_lv transistors,
 cap_cmim and rppd, hand-written SPICE, at 1.08 to 1.32 V and -20 to 85 C.
 
-This is step 2 of the plan: the first circuit's blocks taken to corners and mismatch, and
-sc_core drawn with Magic Tcl, extracted and put back, so that every bench simulates the
-extracted core. Every row of the specification that has a bench is met at the three corners,
-the slow one included, apart from the comparator jitter's stretch goal. The pattern bench's worst cycles, (L, p) = (3, 0) and (4, 63), which no
-test word visits, still lose their edges at slow (notes/window-slow-corner.md, five attempts).
-The real-number model, code-hold, the sequencer's flow and the datasheet come next;
-signoff/pending lists all of it.
+This is step 3 of the plan: the real-number model with its spur and agreement rows,
+code-hold, the sequencer re-sliced for 800 MHz and taken through the stock OpenROAD flow, its
+self-checking bench and reset test, and the datasheet (doc/datasheet.md). Every binding row of
+the specification is met at the three corners, on the extracted core or on the model. The
+worst cycles that no test word visits, (L, p) = (3, 0) and (4, 63), still lose their edges
+at slow, in the pattern bench and in code-hold at KH = 0 (notes/window-slow-corner.md, five
+attempts); signoff/pending lists them with the other open items.
 
 ## Block diagram
 
 ```
-                   W[17:0]   EN  rst_n
-                      |       |    |
+                   W[17:0]   EN  rst_n  HOLD  KH[5:0]
+                      |       |    |      |      |
    CLK 800 MHz --+--> stile_seq (SystemVerilog; Verilator + d_cosim in the benches)
                  |      accumulator 18 b -> k = acc[17:12]; MASH 1-1 on acc[11:0] -> dither c2
-                 |      p = P mod 64, L = 4 + wraps (3..6); controller VAR CST CST2 (+extra) RST
+                 |      code-hold point (K = KH), p = P mod 64, L = 4 + wraps (3..6), 4 or 5 on a jump
+                 |      controller VAR CST CST2 (+extra) RST
                  |      outputs one state ahead: PDBI VARI LASTI K[5:0] = 63 - p
                  |          |  (each through 1 kOhm and 5 fF)
                  |          v
@@ -47,21 +48,27 @@ signoff/pending lists all of it.
 
 ## Results
 
-From the clean-clone run of .ci/run on commit 1ff844a (`signoff run` on signoff/sc_core.toml
-and signoff/stile_clock.toml; the core extracted, the other blocks schematic, no model yet).
-"met" and "missed" are signoff's verdicts.
+From the `signoff run` of signoff/stile_clock.toml on commit 7032f5a (working tree, 8 cores;
+run folders under build/signoff/stile_clock): the core extracted, the other blocks schematic,
+the model where the row says so. The drawn core's own rows are from the clean-clone CI run of
+1ff844a (signoff/sc_core.toml); its layout and schematic have not changed since. "met" and "missed" are signoff's verdicts. The
+datasheet (doc/datasheet.md) gives every figure by corner.
 
 | row | limit | result | where (worst) | source | status |
 |---|---|---|---|---|---|
-| function_tt: mean f over periods 21 to 44, each test word | at most 500 ppm | 15.1 / 59.6 / 131.2 ppm (86016 / 172032 / 116508) | tt_1v20_27c | extracted core | met |
-| fout_accuracy: the same at every corner | at most 500 ppm | ss 2.6 / 97.5 / 115.6, ff 39.3 / 119.2 / 142.6 ppm | ff_1v32_85c, 116508 | extracted core | met |
+| function_tt: mean f over periods 21 to 44, each test word | at most 500 ppm | 15.1 / 59.6 / 6.6 ppm (86016 / 172032 / 116508) | tt_1v20_27c | extracted core | met |
+| fout_accuracy: the same at every corner | at most 500 ppm | ss 2.6 / 97.5 / 51.6, ff 39.3 / 119.2 / 15.3 ppm | ff_1v32_85c, 172032 | extracted core | met |
 | dac_inl: worst of 20 mismatch samples | at most 1 LSB | 0.271 LSB | tt, sample 3 | extracted array | met |
 | wakeup: from EN to the end of the first good period, over M·T | at most 20 cycles | tt 8.23 / 7.72, ss 9.38 / 8.86, ff 8.12 / 7.61 (86016 / 172032) | ss_1v08_m20c, 86016 | extracted core | met |
 | supply_current at 200 MHz | at most 0.65 mA | 0.599 mA | tt, word 0 | extracted core | met |
 | powerdown_current, clock running | at most 3 uA | 0.540 uA | ff_1v32_85c | extracted core | met |
-| spur, spur_stretch, model_agreement (model) | | not measured | | model not built | pending |
+| spur: 12 words from 175 to 185 MHz, 20 mismatch samples | at most -36 dBc | -36.40 dBc | tt, sample 8, word 131072 | model | met |
+| spur_stretch | at most -45 dBc | -36.40 dBc | as spur | model | missed (stretch) |
+| model_agreement: mean period over 24 cycles, word 116508 | at most 0.2 % | 0.0098 / 0.0067 / 0.0090 % (tt / ss / ff) | tt | model and extracted core | met |
 | comparator_jitter (stretch), estimate from .noise | at most 1 ps rms | 1.97 tt, 1.76 ss, 3.10 ff ps rms | ff_1v32_85c | schematic | missed (stretch) |
-| logic_bench, logic_reset, flow_* | | not measured | | not built | pending |
+| logic_bench: the sequencer around the model | 0 failures | 0 | tt | model | met |
+| logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | RTL | met |
+| flow_routing, flow_slack_slow, flow_slack_fast, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, +0.026 ns, +0.102 ns, 5 % | slow Liberty | stock OpenROAD flow | met |
 | sc_core drc, lvs (signoff/sc_core.toml) | zero errors, match | 0 markers, match; area 7764.8 um2 | | layout | met |
 | one_edge_per_cycle (own, R3) | at most 1 | 1 at every corner and test word | | extracted core | met |
 | min_period (own, R3) | at least 4.98 ns | 5.353 ns | ss_1v08_m20c, 86016 | extracted core | met |
@@ -69,7 +76,7 @@ and signoff/stile_clock.toml; the core extracted, the other blocks schematic, no
 | out_pulse_high / out_pulse_low (own, S1) | at least 1 / 1.5 ns | 1.390 / 2.009 ns | ff / ss | schematic | met |
 | start_quiet (own, S3) | at most 0 | 0 | every corner | schematic | met |
 | iref_pin_margin (own, T4) | at least 0.25 V | 0.326 V | ss_1v08_m20c | schematic | met |
-| comp_offset (own, T3), sigma of 20 samples | at most 3 mV | 2.93 mV (2.28 mV over 60 samples, build/co60 of a scratch worktree) | tt | schematic | met |
+| comp_offset (own, T3), sigma of 20 samples | at most 3 mV | 2.93 mV | tt | schematic | met |
 | code_step (own, T2) | at most 2% | 1.58 tt, 0.35 ff; ss no figure (lost edges) | ss_1v08_m20c | extracted core | missed, pending |
 | pattern_margin (own, T1, F1): OUTL setting to RST rising | at least 0.15 ns | tt 0.299, ff 0.793; ss -1 (the first (3, 0) loses its edge) | ss_1v08_m20c | extracted core | missed, pending |
 | pattern_margin_mc (own, F1), 10 samples at ss | at least 0.15 ns | -1 in eight samples, -0.164 in one, one operating point failed | ss_1v08_m20c | extracted core | missed, pending |
@@ -78,27 +85,29 @@ and signoff/stile_clock.toml; the core extracted, the other blocks schematic, no
 | pattern_current (own, T5) | at most 0.6 mA | 0.659 mA | tt | extracted core | missed, pending |
 | var_len_csrc (own, F3) | at most 50 mV | 204 to 244 mV | ff_1v32_85c | extracted core | missed, pending |
 | var_length (own) | at most 2 ps | 26.1 tt, 83.6 ss, 13.5 ff ps | ss_1v08_m20c | extracted core | missed, pending |
+| hold_edges_max / hold_edges_min (own, R5): code-hold at KH = 0 | 1 edge a cycle | 0 in every cycle (OUTL 0.15 ns after RST) | ss_1v08_m20c | extracted core | min missed, pending |
 
-Every row of the specification that has a bench is met at the three corners, apart from the
-stretch goal of the comparator's jitter. The test words
-keep every edge at slow (least rst_margin_ns 0.303 at ss_1v08_m20c, word 86016); the pattern
-bench's (3, 0) and (4, 63) cycles, which no test word visits, lose theirs there. The
-min_period row judges the three test words. The run at word 0 (200 MHz, tt), made for
-supply_current, gives a first period of 4.952 ns after EN, below 4T - T/64, while V_REF still
-settles; the periods reach 4.994 ns by the third. It stands in signoff/pending
-(first_period_200mhz).
+Every binding row of the specification is met at the three corners. The test words keep
+every edge at slow (least rst_margin_ns 0.303 at ss_1v08_m20c, word 86016); the pattern
+bench's (3, 0) and (4, 63) cycles, which no test word visits, and code-hold at KH = 0, which
+repeats (4, 63), lose theirs there. The run at word 0 (200 MHz, tt), made for supply_current,
+gives a first period of 4.952 ns after EN, below 4T - T/64, while V_REF still settles; it
+stands in signoff/pending (first_period_200mhz).
 
-Both planted faults are caught in signoff/sc_core.toml by lvs: tests/faults/unit_plan_typo.patch
-(one mistyped digit of the unit plan in layout/sc_core.tcl, a unit on the wrong group's track)
+Four planted faults are caught. In signoff/sc_core.toml, lvs catches
+tests/faults/unit_plan_typo.patch (one mistyped digit of the unit plan in layout/sc_core.tcl)
 and tests/faults/dac_groups_crossed.patch (two groups' steering lines crossed in the
-schematic, which the drawn core no longer matches). The verdicts of that run are SIGNOFF PASS
-for sc_core and, with every failing row in signoff/pending, SIGNOFF OPEN for stile_clock.
+schematic, which the drawn core no longer matches). In signoff/stile_clock.toml,
+tests/faults/drv_msb_index_slip.patch (group 5's SB gate in sc_drv on K4) moves the model's
+spur to -23.3 to -28.2 dBc in every sample, and tests/faults/mash_carry_dropped.patch (the
+MASH first stage's carry into the top slice dropped) fails logic_bench.
 
-The whole .ci/run took 36.5 minutes of wall time and 261 CPU-minutes of user time on 8 cores
-(/usr/bin/time on the clean clone of 1ff844a), over the 30 minutes and 200 CPU-minutes aimed
-at. The synth transients take most of it, 15 to 18 minutes each; the last landing's synth
-took 14.1 minutes on this machine against about 10 in its own CI run, so this machine is
-about 40% slower (notes/synth-ci-time.md). It stands in signoff/pending (ci_time).
+CI is over its time. The `signoff run` of signoff/stile_clock.toml alone took 64.5 minutes of
+wall time and 423 CPU-minutes of user time on 8 cores (/usr/bin/time, commit 7032f5a), against
+the 30 minutes and 200 CPU-minutes aimed at: synth 15 to 18 minutes a run (ten runs), the
+model's block runs about 2.5 minutes for each of the spur row's 20 samples and again for its
+planted fault, agree 12 to 14 minutes a corner, pattern and var_len as before
+(notes/synth-ci-time.md). It stands in signoff/pending (ci_time).
 
 ## Two commands
 
@@ -126,12 +135,15 @@ that failed stands in signoff/pending with its reason, which is where this step 
 | spice/ | the analog blocks, one a file: sc_bias, sc_vref, sc_core, sc_comp, sc_drv (the signed-off leaf cells); sc_top joins them and includes sc_top_wires (routes between the blocks, the kit's cparasitic) |
 | layout/ | sc_core.tcl, the Magic Tcl script that draws the core from the kit's generators (`make layout`, GDS under build/); sc_core_png.py renders doc/sc_core_layout.png (`make layout-png`) |
 | rtl/ | the sequencer stile_seq (stile_seq.sv, stile_seq_phase.sv, stile_seq_add6.sv), its d_cosim wrapper (rtl/cosim), rtl/Makefile |
-| tb/ | the sequencer's self-check (P and L sequences of architecture section 2), `make check` |
+| tb/ | the sequencer's self-check (P and L sequences of architecture section 2, code-hold, the W latency; `make check`), its reset test (seq_reset.sv, `make logic-reset`) and the self-checking bench around the model (logic_tb.sv, logic_tb.py) |
+| model/ | the real-number model (stile_model.sv, with the sequencer's RTL inside), its block runs (characterise.py, char_dc.sp, char_tran.sp), the spectrum (spectrum.py, `make model-test`), the commands model_spur, agree and sweep (`make sweep`, doc/model_sweep.csv) |
+| flow/ | the sequencer through the stock OpenROAD flow for ihp-sg13g2: config.mk, the SDC, run.sh (`make flow`, results under build/flow) |
 | benches/ | plain ngspice decks, with Python post scripts where a figure needs the waveforms; benches/crossed/ holds the crossed-corner configuration (`make crossed`, not in CI) |
 | signoff/ | stile_clock.toml (kind models: every row, sc_core extracted), sc_core.toml (kind analog: the drawn core's DRC, LVS and INL), the unchanged copies of the locked limits, pending |
 | tests/faults/ | planted faults, as patches that signoff applies to a copy |
+| tests/cases/ | inputs of the spectrum code's own tests |
 | notes/ | each design failure met, with cause and fix |
-| doc/ | design_review.rst (every review finding, its fix and the run that covers it), sc_core_layout.png |
+| doc/ | datasheet.md with its plots (`make plots`, doc/plots.py, from the run folders of `make test`), design_review.rst (every review finding, its fix and the run that covers it), sc_core_layout.png (`make layout-png`), model_sweep.csv |
 
 ### Blocks and ports
 
@@ -210,6 +222,12 @@ OUTL/RST), which the budget did not count (notes/drv-current-budget.md).
 | bias_wake | benches/bias_wake.sp | vbp_settle_ns, vref_settle_ns, vref_v, block currents (sc_comp as the load), iref_margin_v |
 | var_len | benches/var_len.sp | var_len_ps, var_err_ps, csrc_swing_mv: the VAR state's length as the DAC's charge sees it, from the start count's settled operating point |
 | headroom | benches/headroom.sp + headroom_post.py (`make headroom`) | each DAC and comparator device's margin into saturation, sat_margin_min_mv |
+| hold | benches/hold.sp + hold_post.py | sc_top and the sequencer in code-hold at KH = 0 from EN (p = 63, L = 4 in every cycle), at ss: edges_per_cycle_max, edges_per_cycle_min, code_errors, rst_margin_ns |
+| model_spur | model/model_spur.py (command) | block runs at the sample, then the model at 12 words from 175 to 185 MHz: spur_dbc, worst over the words (spurs.csv) |
+| agree | model/agree.py + benches/agree.sp (command) | the model and sc_top with the sequencer at word 116508, periods 5 to 28 from EN: period_model_ns, period_transistor_ns, period_diff_pct |
+| logic_tb | tb/logic_tb.py (command) | the sequencer around the model in Icarus: failures |
+| logic_reset | `make logic-reset` (command) | the sequencer in Icarus from all-unknown registers: unknown_outputs |
+| flow | flow/run.sh (command) | route_violations, slack_slow_ns, slack_fast_ns, derate_pct |
 
 synth: the clock comes from a 50 Ohm source with 50 ps edges, IREF from a 10 uA Norton
 source on a supply of its own with the pin's 0.5 pF, OUT drives 50 fF, every sequencer output

@@ -1,0 +1,187 @@
+# stile-clock datasheet
+
+stile-clock is a fractional clock synthesizer IP for IHP SG13G2. From an 800 MHz state clock it
+makes any output clock from 160 to 200 MHz,
+
+    f_out = 800 MHz / M,   M = 4 + W / 2^18,   W = 0 .. 262143,
+
+and it hops to a new word within a few output cycles (see Timing), without a loop to relock. Each output
+edge is placed by sigma-delta phase interpolation with dual-slope integration on one 0.9 pF
+capacitor: a binary PMOS current DAC charges the capacitor with K of its 64 units for one state
+period, then with all 64 units until a comparator crosses V_REF. A SystemVerilog sequencer
+(phase accumulator, MASH 1-1, controller, code-hold) sets K and the cycle's length in state
+periods. The analog part is hand-written SPICE on sg13_lv devices, cap_cmim and rppd; the DAC
+core (units, steering switches, capacitor and reset switch) is drawn.
+
+Every figure below names its run and says whether it comes from the transistors with the drawn
+core extracted ("extracted": sc_core from its layout, the other blocks schematic with estimated
+wires), from schematics alone, or from the real-number model. "The run" is the `signoff run
+signoff/stile_clock.toml` of commit 7032f5a, whose run folders lie under
+build/signoff/stile_clock. The drawn core's DRC, LVS and area are from the clean-clone CI run
+of 1ff844a (signoff/sc_core.toml); the core's layout and schematic have not changed since.
+
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | the sequencer's standard cells, at the same voltage as VDDA |
+| IREF | input | reference current, 10 uA into the pin from an off-chip source; the pin sits at least 0.25 V below VDDA |
+| CLK | input | 800 MHz state clock, to the sequencer and the analog driver |
+| RST_N | input | logic reset, active low, asynchronous (synchronised); hold it low for at least 12 clock periods |
+| EN | input | enable, asynchronous (two flops) |
+| W[17:0] | input | frequency word, registered on every clock edge |
+| HOLD | input | code-hold, asynchronous (two flops) |
+| KH[5:0] | input | code-hold DAC code, taken when two samples agree |
+| OUT | output | the synthesized clock, a self-timed pulse a cycle; it drives 50 fF |
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| supply VDDA = VDDD | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| state clock | 800 MHz, 50 ps edges |
+| reference current | 10 uA |
+| OUT load | 50 fF |
+| corners judged | tt_1v20_27c; ss_1v08_m20c (slow MOS, R and C wcs); ff_1v32_85c (fast MOS, R and C bcs) |
+
+## Electrical characteristics
+
+Limits are the specification's; "own" rows are the project's, from its design review.
+
+| parameter | conditions | tt_1v20_27c | ss_1v08_m20c | ff_1v32_85c | limit | source |
+|---|---|---|---|---|---|---|
+| output frequency error, mean of periods 21 to 44 from EN | W = 86016 (4 + 21/64) | 15.07 ppm | 2.58 ppm | 39.30 ppm | at most 500 ppm | extracted, synth |
+| | W = 172032 (4 + 42/64) | 59.60 ppm | 97.51 ppm | 119.20 ppm | at most 500 ppm | extracted, synth |
+| | W = 116508 (180.000 MHz, MASH bits 1820) | 6.64 ppm | 51.64 ppm | 15.27 ppm | at most 500 ppm | extracted, synth |
+| wake-up, EN to the first good period | W = 86016 / 172032 | 8.23 / 7.72 cycles | 9.38 / 8.86 cycles | 8.12 / 7.61 cycles | at most 20 cycles | extracted, synth |
+| shortest period from EN (own, design review R3) | the three test words | 5.3638 ns | 5.3526 ns | 5.3645 ns | at least 4.98 ns | extracted, synth |
+| OUT rising edges in one cycle (own, R3) | the three test words | 1 | 1 | 1 | exactly 1 | extracted, synth |
+| OUT high time spread (own, second review case 2) | the three test words | 10.16 ps | 8.80 ps | 6.71 ps | at most 40 ps | extracted, synth |
+| analog supply current | 200 MHz (W = 0) | 0.599 mA | | | at most 0.65 mA | extracted, synth |
+| analog supply current, four-state cycles, code changing every cycle (own) | pattern | 0.659 mA | | | at most 0.6 mA | extracted, pattern |
+| power-down current, state clock running | EN low | | | 0.540 uA | at most 3 uA | extracted, powerdown |
+| DAC INL before trim | worst of 20 mismatch samples (sample 3) | 0.271 LSB | | | at most 1 LSB | extracted array, dac_dc |
+| largest non-harmonic spur | 12 words, 175 to 185 MHz, worst of 20 mismatch samples (sample 8, W = 131072) | -36.40 dBc | | | at most -36 dBc (stretch -45) | model, model_spur |
+| model against transistors, mean period over 24 cycles | W = 116508 | 0.0098 % | 0.0067 % | 0.0090 % | at most 0.2 % | model and extracted, agree |
+| comparator period jitter, an estimate from .noise | | 1.97 ps rms | 1.76 ps rms | 3.10 ps rms | stretch 1 ps rms | schematic, comp_noise |
+| comparator offset sigma (own) | 20 mismatch samples | 2.93 mV | | | at most 3 mV | schematic, comp_offset |
+| OUT high time, least (own, second review case 1) | crossing 0.15 ns before RST included | 1.864 ns | 2.970 ns | 1.390 ns | at least 1 ns | schematic, drv_tran |
+| OUT low time, least (own) | 5 ns period | 3.116 ns | 2.009 ns | 3.590 ns | at least 1.5 ns | schematic, drv_tran |
+| IREF pin below VDDA (own, review T4) | enabled, settled | 0.527 V | 0.326 V | 0.728 V | at least 0.25 V | schematic, bias_wake |
+| OUTL set to reset, worst cycles (own, F1) | (3, 0), (4, 63), alternating p = 0 and 63 | 0.299 ns | edge lost (-1) | 0.793 ns | at least 0.15 ns | extracted, pattern |
+| code step error (own, F3) | alternating p = 0 and 63, L = 4 | 1.58 % | no figure (edges lost) | 0.35 % | at most 2 % | extracted, pattern |
+| VAR length against T (own) | K = 0 and 63 cycles | 26.1 ps | 83.6 ps | 13.5 ps | at most 2 ps | extracted, var_len |
+| code-hold at KH = 0 (own, R5) | p = 63, L = 4 from EN | | edge lost in every cycle | | one edge a cycle | extracted, hold |
+| sequencer around the model: failed checks | logic_tb | 0 | | | 0 | model, logic_tb |
+| sequencer outputs unknown after reset | Icarus | 0 | | | 0 | RTL, logic_reset |
+| sequencer through the stock OpenROAD flow | 800 MHz, 5% derate | routing violations 0 | setup and hold slack +0.026 ns (slow Liberty) | +0.102 ns (fast Liberty) | 0, at least 0 ns | flow |
+
+Binding rows that are not met at every corner are listed under "Open items" below.
+
+## How an edge is placed
+
+A cycle lasts L = 3 to 6 state periods (T = 1.25 ns). In the VAR state, the first of the
+cycle, the K = 63 - p groups charge CAP; then all 64 units ramp it until the comparator
+crosses V_REF, which sets OUTL and steers the DAC off the capacitor. From the clock edge that
+opens the VAR state the edge lands at
+
+    t_edge = x + (p + 1)·T/64 + t_d,    x = C·V_REF / (64·I_u),
+
+so the period is L_n·T + (p_{n+1} - p_n)·T/64. OUT rises with OUTL and falls a self-timed
+delay later, so both of its edges are interpolated. The reset switch holds CAP near 0 V in
+the second half of the cycle's last state.
+
+![edge delay against code](edge_delay.png)
+
+## Timing
+
+**Hops.** W is registered on every clock edge. The sequencer's phase path takes it at the
+start of each output cycle. A new word's integer part (its top six bits above the MASH
+fraction) shows in the period of the third cycle after the VAR state that first sees it,
+and its fraction below T/64 two cycles after that (`make check` tests the exact latency;
+logic_tb tests it on the model from any change of W). A new word's 24-cycle mean frequency
+is within 500 ppm of 800 MHz / M from the third cycle on (logic_tb).
+
+**Enable.** EN passes two flops and raises the driver's PDB. A start count of 24 state
+periods (30 ns) holds the capacitor in reset, the DAC on its dump node and OUT low while
+the bias lines and V_REF settle; one lead-in state then opens the code latches, and the
+first cycle follows. The wake-up row counts output cycles from EN's edge to the first
+period after which every period is within 1% of M·T.
+
+![wake-up](wakeup.png)
+
+**Disable and reset.** EN low, or RST_N low, lets the running cycle finish, with its OUT
+pulse whole, and then drops PDB: every block but the IREF input's low-voltage cascode turns
+off, and OUT stays low. RST_N low for 12 clock periods clears every register of the
+sequencer from any state (logic_reset).
+
+**Code-hold.** With HOLD high the accumulator is bypassed: K = KH, p = 63 - KH in every
+cycle, so OUT runs at 200 MHz with its edges at the code KH. HOLD and KH pass two flops, and
+KH is taken only when two samples agree. Entry, exit and a KH change take effect within five
+output cycles (logic_tb). The accumulator is held at {63 - KH, 12'b0} with the MASH cleared,
+so leaving hold continues from the held phase. On any such jump the cycle's length is 4 if
+p_next >= p - 1 and 5 otherwise, so that no period is shorter than 4T - T/64 = 4.98 ns in any
+change of mode.
+
+## Spur and the model
+
+The spur rows are judged on a real-number SystemVerilog model (model/stile_model.sv) that
+contains the sequencer's RTL and the edge equation above. For each corner and mismatch sample
+it reads, from block runs made in the same bench, the 64 per-code DAC currents, the all-on
+current, V_REF, C, the two VAR lengths (group 5's and the rest's), the comparator delay at
+three ramp starts and the OUT high time. The spectrum is the exact Fourier sum of the whole
+OUT pulse train, rising and falling edges both, over 2048 output periods after the first 64
+(about 11.4 us at 180 MHz), under a 4-term Blackman-Harris window, on a grid of 1/(2·T_w),
+about 44 kHz, with each candidate line refined; DC, the carrier and its second harmonic are
+left out within 4.5/T_w. It is taken at twelve words from 175.0 to 185.0 MHz, six of them
+with nonzero MASH bits, and the row takes the worst line over the words.
+
+![model spectrum at 180 MHz](model_spectrum.png)
+
+`make sweep` runs the model at typical over 207 words from 160 to 200 MHz and writes each
+word's 24-cycle frequency error, largest spur and shortest period to doc/model_sweep.csv.
+
+The table of the last `make sweep` (tt_1v20_27c, no mismatch sample) covers 160.0001 to
+200.0000 MHz. The largest 24-cycle frequency error is 304 ppm (W = 38011, 193.0 MHz), the
+largest spur -41.94 dBc (W = 131072, 177.8 MHz), and no edge is lost. Four words near
+200 MHz (W = 1, 2, 1311 and 2621) give a shortest period of 4.9797 ns, 0.8 ps under
+4T - T/64, and are marked as failures in the table: the comparator delay that the model reads from
+its block runs falls with the ramp's start near K = 63, which shortens the step from p = 1 to
+p = 0 by 0.8 ps. The
+sequencer's own periods never fall below 255 codes (logic_tb).
+
+## DAC linearity
+
+![DAC INL, worst sample](dac_inl.png)
+
+## Layout
+
+The drawn core (sc_core: 64 units, the cascodes and steering pairs, the 0.9 pF capacitor and
+the reset switch) is made by layout/sc_core.tcl in Magic from the kit's device generators.
+Its area is 7764.8 um2 (signoff/sc_core.toml, CI run of 1ff844a). The sequencer through the
+stock flow (flow/, `make flow`) has 2024 standard cells, 467 of them flops, with 41,187 um2 of
+cell area on a die of 109,843 um2 at 35% core utilisation (build/flow of the run).
+
+![sc_core layout](sc_core_layout.png)
+
+## Open items
+
+signoff/pending lists every figure not met, with its reason; the main ones are these.
+
+- At ss_1v08_m20c the worst cycles lose their edges: the first (3, 0) after the lead-in in
+  the pattern bench, and every (4, 63) cycle of code-hold at KH = 0. The test words keep
+  every edge at every corner. The crossing and the comparator's delay (0.77 ns at ss against
+  the 0.40 ns budget) come after the half-state reset starts (five attempts recorded).
+- The VAR length is 26 to 84 ps off T, and the common sources of the steering pairs swing
+  204 to 244 mV against 50 mV.
+- The current with the code changing every cycle is 0.659 mA against the own 0.6 mA budget.
+- The model has no term for the time since the last crossing, on which the comparator's
+  delay depends by about 23 ps; its edges fall -2.4 to +19.9 ps from the transistors' at
+  W = 116508.
+- The comparator's jitter estimate is 1.8 to 3.1 ps rms against the 1 ps stretch goal, and
+  the spur -36.4 dBc against the -45 dBc stretch goal.
+
+The plots are made by `make plots` (doc/plots.py) from the run folders of `make test`, and
+doc/sc_core_layout.png by `make layout-png`.
