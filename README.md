@@ -102,12 +102,15 @@ tests/faults/drv_msb_index_slip.patch (group 5's SB gate in sc_drv on K4) moves 
 spur to -23.3 to -28.2 dBc in every sample, and tests/faults/mash_carry_dropped.patch (the
 MASH first stage's carry into the top slice dropped) fails logic_bench.
 
-CI is over its time. The `signoff run` of signoff/stile_clock.toml alone took 64.5 minutes of
-wall time and 423 CPU-minutes of user time on 8 cores (/usr/bin/time, commit 7032f5a), against
-the 30 minutes and 200 CPU-minutes aimed at: synth 15 to 18 minutes a run (ten runs), the
-model's block runs about 2.5 minutes for each of the spur row's 20 samples and again for its
-planted fault, agree 12 to 14 minutes a corner, pattern and var_len as before
-(notes/synth-ci-time.md). It stands in signoff/pending (ci_time).
+The clean-clone .ci/run of commit 9de3e39 (empty HOME, 8 cores) exited 0 with SIGNOFF PASS for
+sc_core and SIGNOFF OPEN for stile_clock, with the same figures as above and both of
+stile_clock's faults caught (drv_msb_index_slip: -23.3 to -28.2 dBc over the 20 samples). CI
+is over its time: that run took 78.4 minutes of wall time, about 20 of them shared with
+another run, and 442 CPU-minutes of user time (/usr/bin/time), against the 30 minutes and
+200 CPU-minutes aimed at. synth takes 15 to 18 minutes a run (ten runs), the model's block runs
+about 2.5 minutes for each of the spur row's 20 samples and again for its planted fault, agree
+12 to 14 minutes a corner, pattern and var_len as before (notes/synth-ci-time.md). It stands
+in signoff/pending (ci_time).
 
 ## Two commands
 

@@ -15,6 +15,5 @@ ngspice had recovered from, not a failed run.
 'Source stepping completed'. Every other line holding 'error', 'failed', 'no such vector' or
 'not found' still stops the block runs.
 
-**After.** The same log now passes the check and gives its figures. The faults check was run
-again on the fixed script (`signoff run signoff/stile_clock.toml --only faults`, see the
-README).
+**After.** The clean-clone CI run of 9de3e39: the fault is caught, the spur at -23.3 to -28.2
+dBc in all twenty samples of the faulted copy.
