@@ -88,8 +88,8 @@ Cout OUT 0 50f
 
 .save v(out) v(en_a) v(lasti_s) v(k5_s) v(k4_s) v(k3_s) v(k2_s) v(k1_s) v(k0_s)
 + v(xtop.rst) v(xtop.xdrv.outl)
-* steps of at most 15 ps, reltol 1e-3 and klu, after signoff's options: together about a third
-* less work than 10 ps, and the figures that matter move by under 5 ppm and 3 ps
+* steps of at most 15 ps, reltol 1e-3 and klu, after signoff's options, as the synth bench
+* (notes/synth-ci-time.md)
 .tran 10p {tstop} 0 15p
 .option reltol=1e-3 klu
 .control

@@ -6,9 +6,8 @@ model characterisation, transient: ramp start, var length, comparator delay at t
 * to its running state; the second, third and fifth are measured, the last with L = 5, as its
 * latest crossing misses the reset of L = 4 at ss_1v08_m20c (signoff/pending, pattern_margin).
 * Each measured cycle comes 5.6 to 5.65 ns after the crossing before it, as in running near
-* 180 MHz, so the three delays differ by the ramp's start alone: the delay at K = 0 moves by 23 ps
-* at tt with the time since the last crossing, which the model does not take
-* (notes/model-comparator-history.md). Xtop is the first kit device of the deck, as the blocks
+* 180 MHz, so the three delays differ by the ramp's start alone: the delay also moves with the
+* time since the last crossing, which the model does not take (notes/model-comparator-history.md). Xtop is the first kit device of the deck, as the blocks
 * are in model/char_dc.sp, so that both decks draw the same mismatch sample.
 * Prints, per measured cycle, the CLK edge that opens its VAR state, CAP crossing V_REF's
 * settled level, OUTL and OUT rising, OUT falling, RST rising (each in ps after that edge), and
