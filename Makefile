@@ -1,10 +1,13 @@
 # stile-clock: build, run and sign off. Every target runs from the project's root.
-#   make            build what the benches load: the sequencer's d_cosim library (Verilator) and
-#                   the drawn core's GDS (make layout; make layout-png redraws doc/sc_core_layout.png)
+#   make            build what the benches load: the sequencer's d_cosim library (Verilator), the
+#                   model (Icarus) and the drawn core's GDS (make layout; make layout-png redraws
+#                   doc/sc_core_layout.png). Every target that simulates depends on it, so each
+#                   works from a fresh clone.
 #   make run        the main job: the whole synthesizer at typical, WORD (default 116508 = 180 MHz)
 #   make test       what CI runs: signoff run on each configuration in signoff/, then the pending list
-#   make check      the sequencer's self-check (P and L sequences of architecture section 2)
-#   make logic-reset  the sequencer's reset test in Icarus (bench logic_reset): unknown_outputs
+#   make check      the sequencer's self-check (P and L sequences of the design description, section 2)
+#   make logic-reset  the sequencer's reset test in Icarus (bench logic_reset): unknown_outputs; it
+#                   builds what it runs itself and prints only its figure, as signoff runs it
 #   make model      the real-number model (Icarus), build/model
 #   make model-test the spectrum code's own tests (tests/cases)
 #   make plots      the datasheet's plots in doc/ from the run folders of make test (doc/plots.py,
@@ -31,7 +34,7 @@ all: cosim model layout
 cosim:
 	$(MAKE) -C rtl cosim
 
-check: cosim
+check: all
 	$(MAKE) -C rtl check
 
 logic-reset:
@@ -47,29 +50,29 @@ plots:
 	build/plots_venv/bin/pip install -q matplotlib numpy
 	build/plots_venv/bin/python doc/plots.py build/signoff/stile_clock doc
 
-sweep: model
+sweep: all
 	$(MAKE) -C model sweep
 
-run: cosim
+run: all
 	mkdir -p build
 	signoff sim signoff/stile_clock.toml synth --corner tt_1v20_27c --at word=$(WORD) -j 1 --out build/run \
 	  2>&1 | tee build/run.log
 	python3 benches/run_verdict.py build/run.log $(WORD)
 
-test: cosim
+test: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-headroom:
+headroom: all
 	signoff sim signoff/stile_clock.toml headroom --corner ss_1v08_m20c --schematic -j 1 --out build/headroom
 
-bench: cosim
+bench: all
 	signoff sim signoff/stile_clock.toml $(B) --corner $(CORNER) -j 2 --out build/bench_$(B)
 
-crossed: cosim layout
+crossed: all
 	signoff sim benches/crossed/crossed.toml bias_wake dac_dc comp_delay drv_tran -j $(JOBS) --out build/crossed
 
 flow:

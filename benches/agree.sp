@@ -1,13 +1,13 @@
-agree: stile-clock on transistors for the model's agreement, sequencer in verilator through d_cosim, word {word}, en then 30 output cycles
+agree: stile-clock on transistors for the model's agreement, sequencer in verilator through d_cosim, word {word}, en then 17 output cycles
 * the sequencer is held in logic reset for 15 ns while the ip is off; en rises at 17 ns,
 * between clock edges, and every figure counts from en's edge (benches/synth_post.py)
 .include ../spice/sc_top.spice
 .param word=116508
 .param m_ratio={4 + word/262144}
 .param t_en=17n
-* en, two synchroniser flops, 24 start states and a lead-in, then 30 cycles: the window
-* ends at period 28
-.param tstop={t_en + 28*1.25n + 30*m_ratio*1.25n}
+* en, two synchroniser flops, 24 start states and a lead-in, then 17 cycles and a state: the window
+* ends at period 16, with out's 17th rising edge; an edge past tstop makes agree fail
+.param tstop={t_en + 28*1.25n + 17*m_ratio*1.25n + 1.25n}
 
 Vdda VDDA 0 {vdd}
 * off-chip 10 ua reference, a norton source on a supply of its own

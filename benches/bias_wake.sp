@@ -38,6 +38,8 @@ Rsb3 SB6 SB2 1
 Rsb4 SB6 SB1 1
 Rsb5 SB6 SB0 1
 .save v(VDDA) v(VBP) v(VREF) v(PDB) v(IREF) i(Vdda) i(Vdb) i(Vdv) i(Vdc) i(Vdp)
+* klu solver: the default's figures in less time (notes/ci-time.md)
+.option klu
 .tran 10p 105n 0 20p
 .control
 run

@@ -1,9 +1,12 @@
-drv_tran: sc_drv at 800 MHz, start count, six four-state cycles, disable; out pulse widths, edges, start quiet and current
-* codes 0, 63, 21, 42, 0, 0, the last with cmp 0.15 ns before rst; cmp is also held high
-* for 2.5 ns inside the start count (out_edges_start, none is right); then disable and
-* power-down with clk running
-* loads: each s/sb line the gate of one pmos of w = 2^g x 0.5u, l = 0.13u (x 0.5u) carrying
-* its group's current; rst an nmos switch w = 20u; pdb 10 ff; out 50 ff
+drv_tran: sc_drv at 800 MHz into sc_top's blocks, start count, six four-state cycles, disable; out pulse widths, edges, start quiet, group line timing and current
+* p = 0, 21, 42, 63, 62, 63 (k = 63 - p), the last with cmp 0.15 ns before rst; cmp is also
+* held high for 2.5 ns inside the start count (out_edges_start, none is right); then disable
+* and power-down with clk running
+* loads: sc_top's blocks and sc_top_wires, so each s/sb line drives its group's steering
+* pairs in sc_core and rst the core's reset switch; cmp comes from the source below and the
+* comparator's own output is left open; the blocks other than sc_drv on a supply of their own
+
+.include ../spice/sc_top_wires.spice
 
 Vdd VDDA 0 {vdd}
 Vdac VDAC 0 {vdd}
@@ -41,36 +44,26 @@ Vcmp CMPs 0 pwl(0.0000n 0 7.0000n 0 7.0500n {vdd} 9.5000n {vdd} 9.5500n 0 13.494
 Rcmp CMPs CMP 1k
 
 Xdut VDDA 0 CLK PDBI VARI K5 K4 K3 K2 K1 K0 LASTI CMP S6 S5 S4 S3 S2 S1 S0 SB6 SB5 SB4 SB3 SB2 SB1 SB0 RST PDB OUT sc_drv
-Vcap CAPB 0 0.2
+* off-chip reference: 10 uA Norton source on a supply node of its own, the pin's 0.5 pf
+Vrefsup refsup 0 {vdd}
+Iref refsup IREF 10u
+Rref refsup IREF 10meg
+Cref IREF 0 0.5p
 
-I0 VDAC cs0 1.5u
-XMc0 CAPB SB0 cs0 VDAC sg13_lv_pmos w=0.5u l=0.13u
-XMd0 0 S0 cs0 VDAC sg13_lv_pmos w=0.5u l=0.13u
-I1 VDAC cs1 3.0u
-XMc1 CAPB SB1 cs1 VDAC sg13_lv_pmos w=1.0u l=0.13u
-XMd1 0 S1 cs1 VDAC sg13_lv_pmos w=1.0u l=0.13u
-I2 VDAC cs2 6.0u
-XMc2 CAPB SB2 cs2 VDAC sg13_lv_pmos w=2.0u l=0.13u
-XMd2 0 S2 cs2 VDAC sg13_lv_pmos w=2.0u l=0.13u
-I3 VDAC cs3 12.0u
-XMc3 CAPB SB3 cs3 VDAC sg13_lv_pmos w=4.0u l=0.13u
-XMd3 0 S3 cs3 VDAC sg13_lv_pmos w=4.0u l=0.13u
-I4 VDAC cs4 24.0u
-XMc4 CAPB SB4 cs4 VDAC sg13_lv_pmos w=8.0u l=0.13u
-XMd4 0 S4 cs4 VDAC sg13_lv_pmos w=8.0u l=0.13u
-I5 VDAC cs5 48.0u
-XMc5 CAPB SB5 cs5 VDAC sg13_lv_pmos w=16.0u l=0.13u
-XMd5 0 S5 cs5 VDAC sg13_lv_pmos w=16.0u l=0.13u
-I6 VDAC cs6 1.5u
-XMc6 CAPB SB6 cs6 VDAC sg13_lv_pmos w=0.5u l=0.13u
-XMd6 0 S6 cs6 VDAC sg13_lv_pmos w=0.5u l=0.13u
-XMrst 0 RST 0 0 sg13_lv_nmos w=20u l=0.13u
-Cpdb PDB 0 10f
+Xbias VDAC 0 IREF PDB VBP VBPC VBN sc_bias
+Xvref VDAC 0 VBP VBPC PDB VREF sc_vref
+Xcore VDAC 0 VBP VBPC S6 S5 S4 S3 S2 S1 S0 SB6 SB5 SB4 SB3 SB2 SB1 SB0 RST CAP 0 sc_core
+Xcomp VDAC 0 CAP VREF VBN PDB CMPC sc_comp
+Xwires VDAC 0 VBP VBPC VBN PDB VREF CAP CMP RST S6 S5 S4 S3 S2 S1 S0 SB6 SB5 SB4 SB3 SB2 SB1
++ SB0 sc_top_wires
 Cout OUT 0 50f
 
 .save v(VDDA) v(CLK) v(OUT) i(Vdd) v(S0) v(SB0) v(S1) v(SB1) v(S2) v(SB2) v(S3) v(SB3) v(S4) v(SB4) v(S5) v(SB5) v(S6) v(SB6)
+* klu solver: the default's figures in less time (notes/ci-time.md)
+.option klu
 .control
-tran 5p 58.6n
+* steps of at most 10 ps (notes/ci-time.md)
+tran 5p 58.6n 0 10p
 let vh = v(vdda)[0]/2
 let hmin = 1
 let lmin = 1
@@ -179,6 +172,162 @@ let m = pos(dh-0.5)*pos(11.0e-9-tt)
 let nstart = mean(m)*length(m)
 echo "out_edges_start = $&nstart"
 echo "OUT rising edges after the last cycle, power-down: $&nafter"
+* group lines in the fourth cycle (k = 0): each line's 50% crossing after the clock edge
+* that opens the var state (t_r) and after the one that closes it (t_f); a group's off
+* time t + t_f - t_r takes the mean of its s and sb crossings
+meas tran to_s when v(clk)=$&vh rise=1 td=25.7n
+meas tran tc_s when v(clk)=$&vh rise=1 td=26.95n
+let offmax = 0
+let offmin = 1
+meas tran rs0_s when v(s0)=$&vh fall=1 td=$&to_s
+meas tran rsb0_s when v(sb0)=$&vh rise=1 td=$&to_s
+meas tran fs0_s when v(s0)=$&vh rise=1 td=$&tc_s
+meas tran fsb0_s when v(sb0)=$&vh fall=1 td=$&tc_s
+let x = (rs0_s-to_s)*1e12
+echo "s0_tr_ps = $&x"
+let x = (rsb0_s-to_s)*1e12
+echo "sb0_tr_ps = $&x"
+let x = (fs0_s-tc_s)*1e12
+echo "s0_tf_ps = $&x"
+let x = (fsb0_s-tc_s)*1e12
+echo "sb0_tf_ps = $&x"
+let off = (fs0_s+fsb0_s-rs0_s-rsb0_s)/2
+let x = off*1e12
+echo "var_off0_ps = $&x"
+if off > offmax
+ let offmax = off
+end
+if off < offmin
+ let offmin = off
+end
+meas tran rs1_s when v(s1)=$&vh fall=1 td=$&to_s
+meas tran rsb1_s when v(sb1)=$&vh rise=1 td=$&to_s
+meas tran fs1_s when v(s1)=$&vh rise=1 td=$&tc_s
+meas tran fsb1_s when v(sb1)=$&vh fall=1 td=$&tc_s
+let x = (rs1_s-to_s)*1e12
+echo "s1_tr_ps = $&x"
+let x = (rsb1_s-to_s)*1e12
+echo "sb1_tr_ps = $&x"
+let x = (fs1_s-tc_s)*1e12
+echo "s1_tf_ps = $&x"
+let x = (fsb1_s-tc_s)*1e12
+echo "sb1_tf_ps = $&x"
+let off = (fs1_s+fsb1_s-rs1_s-rsb1_s)/2
+let x = off*1e12
+echo "var_off1_ps = $&x"
+if off > offmax
+ let offmax = off
+end
+if off < offmin
+ let offmin = off
+end
+meas tran rs2_s when v(s2)=$&vh fall=1 td=$&to_s
+meas tran rsb2_s when v(sb2)=$&vh rise=1 td=$&to_s
+meas tran fs2_s when v(s2)=$&vh rise=1 td=$&tc_s
+meas tran fsb2_s when v(sb2)=$&vh fall=1 td=$&tc_s
+let x = (rs2_s-to_s)*1e12
+echo "s2_tr_ps = $&x"
+let x = (rsb2_s-to_s)*1e12
+echo "sb2_tr_ps = $&x"
+let x = (fs2_s-tc_s)*1e12
+echo "s2_tf_ps = $&x"
+let x = (fsb2_s-tc_s)*1e12
+echo "sb2_tf_ps = $&x"
+let off = (fs2_s+fsb2_s-rs2_s-rsb2_s)/2
+let x = off*1e12
+echo "var_off2_ps = $&x"
+if off > offmax
+ let offmax = off
+end
+if off < offmin
+ let offmin = off
+end
+meas tran rs3_s when v(s3)=$&vh fall=1 td=$&to_s
+meas tran rsb3_s when v(sb3)=$&vh rise=1 td=$&to_s
+meas tran fs3_s when v(s3)=$&vh rise=1 td=$&tc_s
+meas tran fsb3_s when v(sb3)=$&vh fall=1 td=$&tc_s
+let x = (rs3_s-to_s)*1e12
+echo "s3_tr_ps = $&x"
+let x = (rsb3_s-to_s)*1e12
+echo "sb3_tr_ps = $&x"
+let x = (fs3_s-tc_s)*1e12
+echo "s3_tf_ps = $&x"
+let x = (fsb3_s-tc_s)*1e12
+echo "sb3_tf_ps = $&x"
+let off = (fs3_s+fsb3_s-rs3_s-rsb3_s)/2
+let x = off*1e12
+echo "var_off3_ps = $&x"
+if off > offmax
+ let offmax = off
+end
+if off < offmin
+ let offmin = off
+end
+meas tran rs4_s when v(s4)=$&vh fall=1 td=$&to_s
+meas tran rsb4_s when v(sb4)=$&vh rise=1 td=$&to_s
+meas tran fs4_s when v(s4)=$&vh rise=1 td=$&tc_s
+meas tran fsb4_s when v(sb4)=$&vh fall=1 td=$&tc_s
+let x = (rs4_s-to_s)*1e12
+echo "s4_tr_ps = $&x"
+let x = (rsb4_s-to_s)*1e12
+echo "sb4_tr_ps = $&x"
+let x = (fs4_s-tc_s)*1e12
+echo "s4_tf_ps = $&x"
+let x = (fsb4_s-tc_s)*1e12
+echo "sb4_tf_ps = $&x"
+let off = (fs4_s+fsb4_s-rs4_s-rsb4_s)/2
+let x = off*1e12
+echo "var_off4_ps = $&x"
+if off > offmax
+ let offmax = off
+end
+if off < offmin
+ let offmin = off
+end
+meas tran rs5_s when v(s5)=$&vh fall=1 td=$&to_s
+meas tran rsb5_s when v(sb5)=$&vh rise=1 td=$&to_s
+meas tran fs5_s when v(s5)=$&vh rise=1 td=$&tc_s
+meas tran fsb5_s when v(sb5)=$&vh fall=1 td=$&tc_s
+let x = (rs5_s-to_s)*1e12
+echo "s5_tr_ps = $&x"
+let x = (rsb5_s-to_s)*1e12
+echo "sb5_tr_ps = $&x"
+let x = (fs5_s-tc_s)*1e12
+echo "s5_tf_ps = $&x"
+let x = (fsb5_s-tc_s)*1e12
+echo "sb5_tf_ps = $&x"
+let off = (fs5_s+fsb5_s-rs5_s-rsb5_s)/2
+let x = off*1e12
+echo "var_off5_ps = $&x"
+if off > offmax
+ let offmax = off
+end
+if off < offmin
+ let offmin = off
+end
+meas tran rs6_s when v(s6)=$&vh fall=1 td=$&to_s
+meas tran rsb6_s when v(sb6)=$&vh rise=1 td=$&to_s
+meas tran fs6_s when v(s6)=$&vh rise=1 td=$&tc_s
+meas tran fsb6_s when v(sb6)=$&vh fall=1 td=$&tc_s
+let x = (rs6_s-to_s)*1e12
+echo "s6_tr_ps = $&x"
+let x = (rsb6_s-to_s)*1e12
+echo "sb6_tr_ps = $&x"
+let x = (fs6_s-tc_s)*1e12
+echo "s6_tf_ps = $&x"
+let x = (fsb6_s-tc_s)*1e12
+echo "sb6_tf_ps = $&x"
+let off = (fs6_s+fsb6_s-rs6_s-rsb6_s)/2
+let x = off*1e12
+echo "var_off6_ps = $&x"
+if off > offmax
+ let offmax = off
+end
+if off < offmin
+ let offmin = off
+end
+let x = (offmax-offmin)*1e12
+echo "var_off_spread_ps = $&x"
 meas tran iop_a avg i(vdd) from=11.0n to=41.0n
 meas tran ipd_a avg i(vdd) from=48.5n to=58.5n
 let idrv = -iop_a*1e6

@@ -1,7 +1,7 @@
 headroom: DC operating point of the DAC and comparator at ss_1v08_m20c with CAP held at 0.27 V, every group on CAP; margin of each device into saturation
 * sc_top's blocks joined as in spice/sc_top.spice, with the driver's outputs replaced by their
 * static levels in the constant ramp (all groups on CAP, RST low, PDB high) and CAP held at its
-* peak of 0.27 V (architecture section 1), the least headroom of the cycle.
+* peak of 0.27 V (design description, section 1), the least headroom of the cycle.
 * Post script benches/headroom_post.py reads the devices' operating points (show.txt) and prints
 * each device's Vds - Vdsat; sat_margin_min_mv over the devices that must stay saturated.
 Vdda VDDA 0 {vdd}

@@ -1,6 +1,6 @@
 hold: code-hold on transistors from en on, kh = 0 (p = 63, L = 4), sequencer in verilator through d_cosim, 10 output cycles
 * hold is high from the start, so every cycle after the start count runs at p = 63 - kh,
-* L = 4; kh = 0 gives p = 63, the latest crossing (architecture section 1, window)
+* L = 4; kh = 0 gives p = 63, the latest crossing (design description, section 1, the window)
 .include ../spice/sc_top.spice
 .param kh=0
 .param word=0

@@ -119,6 +119,8 @@ Xtop VDDA 0 IREF CLK PDBI VARI K5 K4 K3 K2 K1 K0 LASTI OUT sc_top
 Cout OUT 0 50f
 
 .save v(CLK) v(OUT) v(xtop.cap) v(xtop.vref) v(xtop.rst) v(xtop.xdrv.outl) i(Vdda)
+* klu solver: the default's figures in less time (notes/ci-time.md)
+.option klu
 .control
 tran 5p $&tend 0 10p
 * VDDA over the four cycles of changing code, 61.575 to 81.575 ns

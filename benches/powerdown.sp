@@ -34,6 +34,8 @@ Ck0 K0 0 5f
 Xtop VDDA 0 IREF CLK PDBI VARI K5 K4 K3 K2 K1 K0 LASTI OUT sc_top
 Cout OUT 0 50f
 .save i(vdda) v(out) v(xtop.pdb)
+* klu solver: the default's figures in less time (notes/ci-time.md)
+.option klu
 .tran 5p {tstop}
 .control
 run

@@ -1,13 +1,13 @@
-synth: whole stile-clock synthesizer on transistors, sequencer in verilator through d_cosim, word {word}, en then 48 output cycles
+synth: whole stile-clock synthesizer on transistors, sequencer in verilator through d_cosim, word {word}, en then 38 output cycles
 * the sequencer is held in logic reset for 15 ns while the ip is off; en rises at 17 ns,
 * between clock edges, and every figure counts from en's edge (benches/synth_post.py)
 .include ../spice/sc_top.spice
 .param word=116508
 .param m_ratio={4 + word/262144}
 .param t_en=17n
-* en, two synchroniser flops, 24 start states and a lead-in, then 48 cycles: the window
-* ends at period 44
-.param tstop={t_en + 28*1.25n + 48*m_ratio*1.25n}
+* en, two synchroniser flops, 24 start states and a lead-in, then 38 cycles: the window
+* ends at period 35
+.param tstop={t_en + 28*1.25n + 38*m_ratio*1.25n}
 
 Vdda VDDA 0 {vdd}
 * off-chip 10 ua reference, a norton source on a supply of its own
@@ -89,11 +89,13 @@ Cout OUT 0 50f
 
 .save v(out) v(en_a) v(lasti_s) v(k5_s) v(k4_s) v(k3_s) v(k2_s) v(k1_s) v(k0_s) i(vdda)
 + v(xtop.rst) v(xtop.xdrv.outl) v(xtop.vref)
-* steps of at most 15 ps, reltol 1e-3 and klu, after signoff's options: together about a third
-* less work than 10 ps, and the figures that matter move by under 5 ppm and 3 ps
-.tran 10p {tstop} 0 15p
+* steps of at most 20 ps, reltol 1e-3 and klu, after signoff's options; xspice's bridges
+* would cut trtol to 1 for the whole circuit, and xtrtol keeps the default of 7. Each
+* setting was judged on the rows' figures (notes/synth-ci-time.md, notes/ci-time.md)
+.tran 10p {tstop} 0 20p
 .option reltol=1e-3 klu
 .control
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

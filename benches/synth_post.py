@@ -2,11 +2,11 @@
 """Figures of the synth bench, from the waveforms that benches/synth.sp wrote in $SIGNOFF_DIR.
 
 Reads synth.dat (one time column, then the vectors named in its header line) and prints:
-  fout_err_ppm      |f/f0 - 1| of the mean of output periods 21 to 44 counted from EN, f0 = 800 MHz / M
+  fout_err_ppm      |f/f0 - 1| of the mean of output periods 12 to 35 counted from EN, f0 = 800 MHz / M
   fout_digital_ppm  the same window from the sequencer's ideal edge times
   wakeup_cycles     (MASH-zero words only) time from EN's edge to the end of the first period
                     after which every period of the run is within 1% of M*T, over M*T
-  iavdd_ma          mean VDDA current over output periods 21 to 44
+  iavdd_ma          mean VDDA current over output periods 12 to 35
   min_period_ns     shortest output period from EN on
   edges_per_cycle_max  most OUT rising edges in one cycle (exactly one is right)
   rst_margin_ns     least time from OUTL setting to RST rising, over all cycles (design review D3)
@@ -24,7 +24,9 @@ from waveforms import column, crossings, read, value_at
 
 WHERE = "synth_post: synth.dat"
 T = 1.25e-9          # state period
-CYCLE_FIRST, CYCLE_LAST = 21, 44   # the 24 output periods of the frequency window
+# the 24 output periods of the frequency window: the slowest wake-up ends by period 10
+# (notes/synth-window.md)
+CYCLE_FIRST, CYCLE_LAST = 12, 35
 
 
 def fail(message):

@@ -92,9 +92,12 @@ Cout OUT 0 50f
 + v(xdrv.xk2.n)=1.0 v(xdrv.xk1.n)=1.0 v(xdrv.xk0.n)=1.0
 .save v(VDDA) v(CLK) i(Vcap) v(xcore.csc0) v(xcore.csc1) v(xcore.csc2) v(xcore.csc3)
 + v(xcore.csc4) v(xcore.csc5) v(xcore.csc6)
+* klu solver: the default's figures in less time (notes/ci-time.md)
+.option klu
 .control
-* time step at most 2 ps: the charges are compared to 0.1 fC (1 ps of 63 units)
-tran 2p 30n 0 2p
+* time step at most 4 ps: the charges are compared to 0.1 fC (1 ps of 63 units); steps of
+* 2 ps read the same VAR length within a tenth of the row's margin (notes/ci-time.md)
+tran 4p 30n 0 4p
 * CLK 50% points: opening and closing edges of the VAR state of cycles 2, 3, 4; the last
 * state of cycles 2 and 3
 let vhalf = v(VDDA)[0]/2

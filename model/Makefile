@@ -1,5 +1,7 @@
 # stile-clock real-number model: build, spectrum tests, whole-range sweep. Outputs go to ../build.
-#   make -C model            the model (Icarus): build/model/model_run.vvp
+#   make -C model            the model, built by Verilator (--binary --timing): build/model/model_run;
+#                            the same model in Icarus gives the same pulses to the last digit, fifty
+#                            times slower (notes/ci-time.md)
 #   make -C model test       the spectrum code's own tests (tests/cases)
 #   make -C model sweep      the model at typical over the range (signoff runs model/sweep.py, which
 #                            characterises the blocks at tt_1v20_27c), table doc/model_sweep.csv
@@ -8,15 +10,20 @@ ROOT     := $(abspath $(CURDIR)/..)
 BUILD    := $(ROOT)/build/model
 RTL      := $(ROOT)/rtl/stile_seq.sv $(ROOT)/rtl/stile_seq_phase.sv $(ROOT)/rtl/stile_seq_add6.sv
 MODEL    := $(ROOT)/model/stile_model.sv $(ROOT)/model/model_run.sv
-IVERILOG ?= iverilog
+VERILATOR ?= verilator
 
 .PHONY: all test sweep clean
 
-all: $(BUILD)/model_run.vvp
+all: $(BUILD)/model_run
 
-$(BUILD)/model_run.vvp: $(MODEL) $(RTL) $(ROOT)/model/Makefile
+# the model's delays are run-time reals, never zero in use: ZERODLY keeps Verilator's exact
+# scheduling of a zero delay
+$(BUILD)/model_run: $(MODEL) $(RTL) $(ROOT)/model/Makefile
+	rm -rf $(BUILD)/model_run_obj
 	mkdir -p $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s model_run -o $@ $(MODEL) $(RTL)
+	$(VERILATOR) --binary --timing -Wno-ZERODLY --top-module model_run -j 2 \
+	  --Mdir $(BUILD)/model_run_obj -o $@ $(MODEL) $(RTL) > $(BUILD)/model_run_build.log 2>&1 \
+	  || { cat $(BUILD)/model_run_build.log; exit 1; }
 
 test:
 	python3 $(ROOT)/model/test_spectrum.py

@@ -70,6 +70,8 @@ Cout OUT 0 50f
 + v(xtop.xdrv.xk2.n)=1.0 v(xtop.xdrv.xk1.n)=1.0 v(xtop.xdrv.xk0.n)=1.0
 
 .save v(VDDA) v(CLK) v(OUT) v(xtop.cap) v(xtop.vref) v(xtop.rst) v(xtop.xdrv.outl)
+* klu solver: the default's figures in less time (notes/ci-time.md)
+.option klu
 .control
 tran 5p 32.75n 0 20p
 let vh = v(vdda)[0]/2

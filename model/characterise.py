@@ -13,7 +13,7 @@ model/char_tran.sp gives, on sc_top, three measured cycles (K = 63, 0, 32): CAP 
   ramp's start  v_K    = q_K / C, and the comparator delay t_d(v_K) = r_K - x_K
   OUT high      t_high = mean of f_K - r_K
 so that t_edge = t_open + t_lsbs + (C V_REF - q_K) / I_all + t_d(q_K / C) after the clock edge
-that opens the VAR state (the stile-clock architecture, section 1). The two VAR lengths are
+that opens the VAR state (the stile-clock design description, section 1). The two VAR lengths are
 the two halves' own: each group's lines have their own delays (and their own mismatch).
 """
 import os

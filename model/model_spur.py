@@ -3,7 +3,7 @@
 at the corner and mismatch sample that signoff sets, worst over words from 175 to 185 MHz.
 
 The block runs (model/characterise.py) give the model its parameters; the model
-(build/model/model_run.vvp) runs each word from EN; the spectrum (model/spectrum.py) is taken of
+(build/model/model_run, built by Verilator) runs each word from EN; the spectrum (model/spectrum.py) is taken of
 the whole OUT waveform, rising and falling edges both, over RECORD output periods after the
 first SKIP, under a Blackman-Harris window, from DC to twice the carrier.
 Prints spur_dbc (worst over the words), and writes spurs.csv (each word) in SIGNOFF_DIR.
@@ -25,7 +25,7 @@ WORDS = [86016, 98304, 110592, 122880, 131072, 147456,
          85022, 95000, 105000, 116508, 130001, 149796]
 SKIP = 64
 RECORD = 2048
-MODEL = os.path.join(ROOT, "build", "model", "model_run.vvp")
+MODEL = os.path.join(ROOT, "build", "model", "model_run")
 
 
 def fail(message):
@@ -37,7 +37,7 @@ def run_model(params, word, pulses, out, extra=()):
     """Runs the model at word; returns its pulses (s) and its lost edges."""
     if not os.path.isfile(MODEL):
         fail(f"{MODEL} is not built (make -C model)")
-    run = subprocess.run(["vvp", "-n", MODEL, f"+params={params}", f"+word={word}",
+    run = subprocess.run([MODEL, f"+params={params}", f"+word={word}",
                           f"+pulses={pulses}", f"+out={out}", *extra],
                          capture_output=True, text=True)
     lost = [line for line in run.stdout.splitlines() if line.startswith("lost_edges = ")]

@@ -1,5 +1,5 @@
-// stile_model: real-number model of the stile-clock synthesizer (the stile-clock architecture,
-// section 1). The sequencer is the RTL itself; the analog part is its equations, with the
+// stile_model: real-number model of the stile-clock synthesizer (the stile-clock design
+// description, section 1). The sequencer is the RTL itself; the analog part is its equations, with the
 // corner's and mismatch sample's parameters from model/characterise.py (plusarg +params=FILE).
 //
 // From the clock edge that opens a VAR state, the K = 63 - p units charge C for the VAR length

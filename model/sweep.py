@@ -2,7 +2,7 @@
 """model_sweep (command bench, run by `make sweep`, not in CI): the model at one corner over the
 whole range, 160 to 200 MHz, 201 evenly spread words and the words next to both ends.
 
-Per word: fout_err_ppm (mean of output periods 21 to 44 from EN against 800 MHz / M, as the synth
+Per word: fout_err_ppm (mean of output periods 12 to 35 from EN against 800 MHz / M, as the synth
 bench), the largest non-harmonic spur as model_spur takes it, the shortest period from EN over the
 record, and the model's lost edges. A word fails where an edge is lost, a period is below
 4T - T/64, the frequency error is over 500 ppm or the spur over -36 dBc; the reasons are listed.
@@ -18,7 +18,7 @@ import spectrum  # noqa: E402
 from model_spur import RECORD, SKIP, run_model  # noqa: E402
 
 T = 1.25e-9
-WINDOW = (21, 44)
+WINDOW = (12, 35)
 MIN_PERIOD = 4 * T - T / 64
 
 

@@ -1,4 +1,4 @@
-// stile_seq: the stile-clock sequencer (the stile-clock architecture, section 2), one 800 MHz
+// stile_seq: the stile-clock sequencer (the stile-clock design description, section 2), one 800 MHz
 // clock. Outputs are registered one state ahead of sc_drv, which retimes vari, lasti and pdbi;
 // k goes to latches that close when the retimed VAR rises.
 // A cycle of L states sends vari in its first and lasti in its last. On en, pdbi rises with

@@ -1,5 +1,5 @@
-// stile_seq_phase: the phase path of the stile-clock sequencer (the stile-clock architecture,
-// section 2). Each output cycle takes one index j, with word W_j sampled at st0. The low six
+// stile_seq_phase: the phase path of the stile-clock sequencer (the stile-clock design
+// description, section 2). Each output cycle takes one index j, with word W_j sampled at st0. The low six
 // bits of the accumulator add in that cycle, the middle six in the next, and the MASH second
 // stage follows one cycle behind each. The top six add W_j[17:12] in the first cycle with the
 // carry c1 of index j - 2 and give Q_j = top_j + c2_{j-2}, so

@@ -164,7 +164,7 @@ Xk0 K0 var varb k0 kb0 VDDA VSSA drv_latk
 * VAR state. VARM (the VAR flop's master, high from the clock's fall in the last state) covers
 * the gap between RST falling on the clock edge and VAR rising a clock-to-Q later: CMP is
 * still coming back from the last crossing then, and the crossing never falls in the VAR
-* state (architecture section 1 window), so no edge is lost.
+* state (design description, section 1, the window), so no edge is lost.
 * olr's nor3 drives the latch's reset pair (3.0u) and setb directly: VARM's NMOS 0.6u, RST's
 * 0.3u (RST's load as before); VAR's 0.15u, as a load on VAR it trims the VAR length (0.3u
 * -0.6 ps at tt and -1.1 ps at ss, 0.6u -1.7 ps at tt)
@@ -219,11 +219,12 @@ XMron RST rst1 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u
 
 * --- group gates: S_g = AOI(VAR, KB_g, OUTL) and SB_g = OAI(VARB, K_g, OUTLB), each through
 * two inverters sized for the group: pre-driver q x1, driver m x1 (x1 = P 0.6u / N 0.3u),
-* the driver's S-line PMOS and SB-line NMOS trimmed per group so that t_f - t_r of every
-* line is within 2 ps (drv_tran, tt_1v20_27c);
-* group load 2^g x 0.5u of PMOS gate per line; groups 0, 1 and X padded with a dummy PMOS
-* gate to 4 units so the small groups see the fanout of group 2 ---
-* group 0: load 0.5u per line; pre-driver x1, driver x1
+* the driver's S-line PMOS and SB-line NMOS trimmed per group for equal off times
+* T + t_f - t_r, set on a former bench load of 2^g x 0.5u of gate per line; on sc_core's
+* own lines the groups' off times spread wider (notes/drv-tran-load.md);
+* groups 0, 1 and X padded with a dummy PMOS gate to 4 units so the small groups see the
+* fanout of group 2 ---
+* group 0: load 1u of switch gate per line; pre-driver x1, driver x1
 Xas0 var kb0 outlg sa0 VDDA VSSA drv_aoi21
 XMs0p1 sb0i sa0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMs0n1 sb0i sa0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
@@ -236,7 +237,7 @@ XMb0p2 SB0 s0i VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMb0n2 SB0 s0i VSSA VSSA sg13_lv_nmos w=0.30u l=0.13u
 XMds0 VDDA S0 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
 XMdb0 VDDA SB0 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-* group 1: load 1.0u per line; pre-driver x1, driver x1
+* group 1: load 2u of switch gate per line; pre-driver x1, driver x1
 Xas1 var kb1 outlg sa1 VDDA VSSA drv_aoi21
 XMs1p1 sb1i sa1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMs1n1 sb1i sa1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
@@ -249,7 +250,7 @@ XMb1p2 SB1 s1i VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMb1n2 SB1 s1i VSSA VSSA sg13_lv_nmos w=0.30u l=0.13u
 XMds1 VDDA S1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMdb1 VDDA SB1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-* group 2: load 2.0u per line; pre-driver x1, driver x1
+* group 2: load 4u of switch gate per line; pre-driver x1, driver x1
 Xas2 var kb2 outlg sa2 VDDA VSSA drv_aoi21
 XMs2p1 sb2i sa2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMs2n1 sb2i sa2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
@@ -260,7 +261,7 @@ XMb2p1 s2i ba2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMb2n1 s2i ba2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMb2p2 SB2 s2i VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMb2n2 SB2 s2i VSSA VSSA sg13_lv_nmos w=0.34u l=0.13u
-* group 3: load 4.0u per line; pre-driver x1, driver x2
+* group 3: load 8u of switch gate per line; pre-driver x1, driver x2
 Xas3 var kb3 outlg sa3 VDDA VSSA drv_aoi21
 XMs3p1 sb3i sa3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMs3n1 sb3i sa3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
@@ -271,7 +272,7 @@ XMb3p1 s3i ba3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMb3n1 s3i ba3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMb3p2 SB3 s3i VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMb3n2 SB3 s3i VSSA VSSA sg13_lv_nmos w=0.69u l=0.13u
-* group 4: load 8.0u per line; pre-driver x2, driver x4
+* group 4: load 16u of switch gate per line; pre-driver x2, driver x4
 Xas4 var kb4 outlg sa4 VDDA VSSA drv_aoi21
 XMs4p1 sb4i sa4 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMs4n1 sb4i sa4 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
@@ -282,7 +283,7 @@ XMb4p1 s4i ba4 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XMb4n1 s4i ba4 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
 XMb4p2 SB4 s4i VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
 XMb4n2 SB4 s4i VSSA VSSA sg13_lv_nmos w=1.20u l=0.13u
-* group 5: load 16.0u per line; pre-driver x3, driver x8
+* group 5: load 32u of switch gate per line; pre-driver x3, driver x8
 Xas5 var kb5 outlg sa5 VDDA VSSA drv_aoi21
 XMs5p1 sb5i sa5 VDDA VDDA sg13_lv_pmos w=1.8u l=0.13u
 XMs5n1 sb5i sa5 VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
@@ -293,7 +294,7 @@ XMb5p1 s5i ba5 VDDA VDDA sg13_lv_pmos w=1.8u l=0.13u
 XMb5n1 s5i ba5 VSSA VSSA sg13_lv_nmos w=0.9u l=0.13u
 XMb5p2 SB5 s5i VDDA VDDA sg13_lv_pmos w=4.8u l=0.13u
 XMb5n2 SB5 s5i VSSA VSSA sg13_lv_nmos w=2.40u l=0.13u
-* group 6: load 0.5u per line; pre-driver x1, driver x1
+* group 6: load 1u of switch gate per line; pre-driver x1, driver x1
 Xas6 var VDDA outlg sa6 VDDA VSSA drv_aoi21
 XMs6p1 sb6i sa6 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMs6n1 sb6i sa6 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u

@@ -1,5 +1,5 @@
 // logic_tb: self-checking bench of the sequencer around the real-number model (the
-// stile-clock architecture, section 2; design review R5). Scenarios: hops between the test
+// stile-clock design description, section 2; design review R5). Scenarios: hops between the test
 // words and both ends of the range, code-hold entries (one from k = 63 with c2 = 1 into
 // p = 0), KH changes and exits, enable and disable mid-cycle, logic reset mid-cycle.
 // Checks, from the model's OUT and the cycle openings:
@@ -16,7 +16,7 @@ module logic_tb;
   localparam real T = 1250.0;
   localparam real MIN_PERIOD = 4.0 * T - T / 64.0;
   // the model's periods carry the transistors' step and delay errors: at one code the 2 ps that
-  // architecture section 4 allows the comparator delay's change over codes and 0.4 ps of step
+  // design description's section 4 allows the comparator delay's change over codes and 0.4 ps of step
   // (2%, the code_step row); at a wrap of 64 codes the step's 25 ps and the delay's change, so
   // 50 ps, under the 13 codes (254 ps) between any two words here. The sequencer's own periods,
   // L T + (p_next - p) T/64, are checked exactly

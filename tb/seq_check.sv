@@ -1,4 +1,4 @@
-// seq_check: self-checking bench of stile_seq against the stile-clock architecture, section 2.
+// seq_check: self-checking bench of stile_seq against the stile-clock design description, section 2.
 // The outputs are read once a state. Each output cycle n gives L_n and p_n = 63 - k_n. Index n
 // takes W[17:12] from the VAR state of cycle n - 4 (the three priming passes for n = 1 to 3)
 // and W[11:0] two indices later, so the edge of cycle n must lie within 1 LSB of

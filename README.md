@@ -138,7 +138,7 @@ that failed stands in signoff/pending with its reason, which is where this step 
 | spice/ | the analog blocks, one a file: sc_bias, sc_vref, sc_core, sc_comp, sc_drv (the signed-off leaf cells); sc_top joins them and includes sc_top_wires (routes between the blocks, the kit's cparasitic) |
 | layout/ | sc_core.tcl, the Magic Tcl script that draws the core from the kit's generators (`make layout`, GDS under build/); sc_core_png.py renders doc/sc_core_layout.png (`make layout-png`) |
 | rtl/ | the sequencer stile_seq (stile_seq.sv, stile_seq_phase.sv, stile_seq_add6.sv), its d_cosim wrapper (rtl/cosim), rtl/Makefile |
-| tb/ | the sequencer's self-check (P and L sequences of architecture section 2, code-hold, the W latency; `make check`), its reset test (seq_reset.sv, `make logic-reset`) and the self-checking bench around the model (logic_tb.sv, logic_tb.py) |
+| tb/ | the sequencer's self-check (P and L sequences of the design description, section 2, code-hold, the W latency; `make check`), its reset test (seq_reset.sv, `make logic-reset`) and the self-checking bench around the model (logic_tb.sv, logic_tb.py) |
 | model/ | the real-number model (stile_model.sv, with the sequencer's RTL inside), its block runs (characterise.py, char_dc.sp, char_tran.sp), the spectrum (spectrum.py, `make model-test`), the commands model_spur, agree and sweep (`make sweep`, doc/model_sweep.csv) |
 | flow/ | the sequencer through the stock OpenROAD flow for ihp-sg13g2: config.mk, the SDC, run.sh (`make flow`, results under build/flow) |
 | benches/ | plain ngspice decks, with Python post scripts where a figure needs the waveforms; benches/crossed/ holds the crossed-corner configuration (`make crossed`, not in CI) |
@@ -170,7 +170,7 @@ CAP. From the clock edge that opens VAR, the edge lands at x + (p + 1)·T/64 + t
 x = C·V_REF/(64·I_u) = 7·R·C/64, about 1.9 ns at tt with the extracted core's 51 fF of wiring
 on CAP.
 
-Changes from the plan (architecture sections 1 to 3), each taken for a reason written down:
+Changes from the first plan (design description, section 6), each taken for a reason written down:
 
 - OUT is a self-timed pulse in sc_drv, set by OUTL's rising edge and cleared about 1.9 ns later
   (tt) by its own delay, not by RST (second review, cases 1 and 2); in power-down the delay
@@ -197,7 +197,7 @@ Changes from the plan (architecture sections 1 to 3), each taken for a reason wr
 
 ### Current by block
 
-| block | VDDA current at tt | budget (architecture section 4) | run |
+| block | VDDA current at tt | budget (design description, section 4) | run |
 |---|---|---|---|
 | sc_core (DAC, 64 units) | 97.1 uA | 96 uA | bias_wake, CI run |
 | sc_bias | 37.7 uA | 40 uA | bias_wake, CI run |

@@ -23,6 +23,6 @@ is pulled to VDDA (design review F2).
 vbp_settle_ns 37.3 tt, 39.6 ss, 37.5 ff with the pin's 0.5 pF in the bench (the old sc_bias
 58.9 at tt in the same bench): the copies' gate line takes its charge from the pin when PDB
 rises, and the pin gives it back through 25 kOhm, so the last 2 mV settle slowly. The
-architecture's 15 ns for VBP was met only by a bench without the pin's capacitance; it stays
+design description's 15 ns for VBP (section 4) was met only by a bench without the pin's capacitance; it stays
 listed. x = C·V_REF/(64·I_u) is a ratio of I_R and I_u, both from VBP, so the drift moves the
 crossing far less than the unit current.

@@ -5,7 +5,7 @@ branch, with VBPC made one I*R (rppd) below VBP in the same branch, so the sink'
 sat at VBPC. Design DC point (sc_bias + sc_core, all on CAP): sink 26.9 uA instead of
 30 uA at ss_1v08_m20c (drain 0.24 V against the diode's 0.48 V), 32.6 uA at ff_1v32_85c;
 dac_dc (samples 0) i_unit_ua = 1.343 at ss_1v08_m20c, -10.5%. The comparator's slope at
-slow (97 mV/ns in the architecture) would have dropped to 87 mV/ns.
+slow (97 mV/ns in the design description, section 4) would have dropped to 87 mV/ns.
 
 **Cause.** Channel-length modulation of the l=1u sink with 0.24 V of Vds against the
 diode's Vgs; the I*R branch put the sink's drain at the lowest node, where no cascode

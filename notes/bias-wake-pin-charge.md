@@ -8,7 +8,7 @@ build/bw_load_tt), 40.3 at ss_1v08_m20c and 38.1 at ff_1v32_85c (build/bw_load_s
 build/bw_load_ff, against 39.9 and 37.8 before); vref_settle_ns 60.0 tt, 64.7 ss, 57.6 ff.
 
 **Seen.** VBP within 2 mV 37.9 ns after PDB at tt, V_REF within 0.5% after 60 ns, against the
-15 ns of the architecture's section 4; at 200 MHz the first period was 4.929 ns, below the 4.98 ns
+15 ns of the design description's section 4; at 200 MHz the first period was 4.929 ns, below the 4.98 ns
 of design review R3.
 
 **Cause.** Every VBN copy (VBP sink, VBPC sink, comparator) sat on one gate line, grounded in

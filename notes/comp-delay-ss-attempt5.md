@@ -141,4 +141,4 @@ the crossings come about 70 ps later at ss and tt, and OUTL 0.78 ns after the cr
 (0.665 before): the first (3, 0) and (4, 63) cycles lose their edges at ss again (margin
 -0.11 ns on (4, 63)); tt margin 0.299 ns. The offset's 3 sigma at the slow slope is 0.08 ns
 now against 0.11 ns, so the window lost more to the delay than it gained; the offset row is
-the architecture's budget and was met by the landed comparator, so it is kept met.
+the design description's budget (section 4) and was met by the landed comparator, so it is kept met.

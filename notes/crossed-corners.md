@@ -42,7 +42,7 @@ OUT now starts low from the operating point at ss_1v08_85c (the pulse's delay re
 power-down), and its low time there is 1.557 ns with the 17.5 fF delay capacitor
 (notes/drv-set-return-powerup.md). Still failing: the comparator's delay at three crossings
 (0.41 to 0.66 ns against 0.40) and its change over codes at slow MOS with R and C bcs
-(3.93 ps against 2), both budgets of the architecture; VBP settles in 15.5 ns at slow MOS hot,
+(3.93 ps against 2), both budgets of the design description, section 4; VBP settles in 15.5 ns at slow MOS hot,
 just over its 15 ns.
 
 **Failed in the first run.** (1) The comparator's delay misses its 0.40 ns budget at every

@@ -11,5 +11,5 @@ the RST buffer and the reset-switch gate, and OUT.
 
 **Open.** Halve the group drivers' sizes and drop the padding (group-to-group skew does not
 change the charge, only each line's t_f - t_r does), single-stage group drivers for groups
-0 to 2; or move the budget line (the architecture's 150 uA counted the flops, not the
+0 to 2; or move the budget line (the 150 uA of the design description, section 4, counted the flops, not the
 switch gates).

@@ -14,7 +14,7 @@ a clock-to-Q after RST falls, which leaves the same gap.
 **Fix.** OUTL's reset is RST OR VAR OR VARM, where VARM is the VAR flop's master latch: it
 holds VARI = 1 from the clock's fall in the last state, so the reset runs without a gap from
 the middle of the last state to the end of the VAR state. The crossing never falls in that
-time (architecture section 1: it comes at least 0.25 ns after VAR ends, and OUTL must set
+time (design description, section 1: it comes at least 0.25 ns after VAR ends, and OUTL must set
 0.1 ns before RST), so no edge can be cleared by it.
 
 **After.** See REVIEW.md, R3 (synth, tt_1v20_27c, word 86016).

@@ -8,7 +8,7 @@ in every cycle (code_errors 0). At tt_1v20_27c every cycle keeps its one edge, O
 before RST (build/hold_tt).
 
 **Cause.** Not the sequencer: the cycles are steady (4, 63) cycles, with no jump. It is the slow
-corner's window of architecture section 1, open since the first circuit (notes/window-slow-corner.md,
+corner's window of the design description, section 1, open since the first circuit (notes/window-slow-corner.md,
 five attempts): at ss the p = 63 crossing plus the comparator and latch delay come after the
 half-state reset. The pattern bench saw the same cycle 0.11 ns after RST (build/c3_pa_ss);
 code-hold repeats it in every cycle, where the test words only pass through it.

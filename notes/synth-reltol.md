@@ -4,7 +4,7 @@
 (method=gear, reltol=1e-4, .tran step 5 ps) was stopped unfinished after 20 minutes on one
 thread (tt_1v20_27c, word 86016). The first 75 ns of the run, with a 10 ps step, took 3.4
 minutes at reltol 1e-4 and 2.4 minutes at 1e-3 (36,022 against 23,477 iterations; build/dbgA,
-build/dbgB). The architecture's budget is 8 minutes a
+build/dbgB). The first plan's budget was 8 minutes a
 transient, and CI runs ten of them.
 
 **Cause.** About 600 PSP devices through OSDI: nearly all of the time is spent loading the
