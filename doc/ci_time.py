@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """CPU time by bench during a CI run, read from /proc while the run goes on.
 
-    python3 doc/ci_time.py record FILE    poll every process once a second until stopped (SIGTERM),
-                                          keeping each one's CPU time and its bench in FILE
+    python3 doc/ci_time.py record FILE    poll the processes below the caller once a second until
+                                          stopped (SIGTERM), keeping each one's CPU time and its
+                                          bench in FILE
     python3 doc/ci_time.py table FILE     print the Markdown table of CPU-minutes by bench
 
 Each process is put to a bench from its run folder: signoff starts every run in a folder
@@ -77,10 +78,17 @@ def record(path):
     seen = {}           # (pid, start) -> [label, cpu seconds]
     stop = []
     signal.signal(signal.SIGTERM, lambda *_: stop.append(1))
-    me = os.getpid()
+    me, root = os.getpid(), os.getppid()
     while not stop:
         procs = snapshot()
         labels = {}
+
+        def under_root(pid, depth=0):
+            while pid in procs and depth < 64:
+                if pid == root:
+                    return True
+                pid, depth = procs[pid][1], depth + 1
+            return False
 
         def label(pid, depth=0):
             if pid in labels:
@@ -92,7 +100,7 @@ def record(path):
             return labels[pid]
 
         for pid, (start, _, cpu, _) in procs.items():
-            if pid == me:
+            if pid == me or not under_root(pid):
                 continue
             key = (pid, start)
             name = label(pid) or (seen.get(key, ["other"])[0])
