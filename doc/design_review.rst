@@ -4,12 +4,14 @@ stile-clock: design review findings
 Every finding of the reviews held so far, with its severity, the fix or the reason for none,
 and the test or run that covers it with its latest result. The reviews are the review of the
 plan (D1 to D4, R1 to R5, B1 to B3, the stile-clock design review), its second review (S1 to
-S5), the review of the first circuit (T1 to T8) and the review of the second step's plan (F1
-to F5, the stile-clock design review, last section). "CI run" is the clean-clone run of
+S5), the review of the first circuit (T1 to T8), the review of the second step's plan (F1 to
+F5), the review of the circuit as built (E1 to E3, N1) and the review of the third step's
+plan (C1 to C5, for the calibration of x, not built yet). "CI run" is the clean-clone run of
 .ci/run on commit 1ff844a; "the run" is the `signoff run` of signoff/stile_clock.toml and
 signoff/sc_core.toml on commit 7032f5a (sc_core extracted, the other blocks schematic, the
-model where a row says so). Severity: critical (the IP fails its
-function), major (a row or budget is missed), minor (a bench or document is wrong).
+model where a row says so); "the issue 13 CI run" is the clean-clone run of .ci/run on commit
+CI13COMMIT. Severity: critical (the IP fails its function), major (a row or budget is missed),
+minor (a bench or document is wrong).
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +45,8 @@ function), major (a row or budget is missed), minor (a bench or document is wron
    * - R1
      - frequency window tied to wake-up at a dithered word
      - major
-     - fixed window, periods 21 to 44 from EN, every word
-     - synth word 116508: tt 131.2, ss 115.6, ff 142.6 ppm (CI run)
+     - fixed window, periods 21 to 44 from EN, every word; since issue 13 periods 12 to 35, two cycles after the slowest wake-up (notes/synth-window.md)
+     - synth word 116508: R1_FIGURES (the issue 13 CI run)
    * - R2
      - window caught V_REF still settling at slow
      - major
@@ -138,8 +140,8 @@ function), major (a row or budget is missed), minor (a bench or document is wron
    * - T7
      - CI time
      - major
-     - synth with KLU, steps of at most 15 ps and 48 cycles; pattern and var_len from the start count's settled operating point, pattern's mismatch samples through the first worst loop only; powerdown over 50 ns (notes/synth-ci-time.md)
-     - CI run: 36.5 minutes, 261 CPU-minutes on 8 cores, on a machine about 40% slower than the last landing's (pending ci_time)
+     - synth with KLU, steps of at most 15 ps and 48 cycles; pattern and var_len from the start count's settled operating point, pattern's mismatch samples through the first worst loop only; powerdown over 50 ns (notes/synth-ci-time.md). Issue 13: synth's window 12 to 35 over 38 cycles, 20 ps steps and xtrtol; the driver fault aimed at spur_nominal; the model by Verilator; agree over 12 periods; var_len at 4 ps and drv_tran at 10 ps steps; KLU in the other transients (notes/ci-time.md)
+     - T7_FIGURES (the issue 13 CI run)
    * - T8
      - `make run` ended in a make error at words with nonzero MASH bits
      - minor
@@ -170,3 +172,48 @@ function), major (a row or budget is missed), minor (a bench or document is wron
      - major
      - as T7
      - as T7
+   * - E1
+     - the comparator's delay moves with the code on sc_top, and comp_delay on ideal ramps cannot see it
+     - major
+     - measured, not yet mended: edge_code on sc_top with the extracted core, 16 codes each crossing 5 T after the last; the delay follows V_REF's level at the crossing, which recovers from the comparator's kick at the reset (notes/edge-code-delay.md); the fix comes with the symmetric hand-over
+     - edge_code_delay: E1_FIGURES (the issue 13 CI run, limit 2, pending)
+   * - E2
+     - the agreement row on the 24-period mean cannot fail below about 270 ps of edge error
+     - major
+     - agree prints the largest per-edge difference once the mean is taken out, own row at 3 ps; the window is 12 periods (notes/agree-ci-time.md)
+     - model_edge_agreement: E2_FIGURES (the issue 13 CI run, limit 3, pending; notes/agree-per-edge.md); model_agreement E2_MEAN
+   * - E3
+     - drv_tran loads each group line with half its switch gate and no wiring
+     - minor
+     - drv_tran drives sc_core itself (the extracted core) among sc_top's blocks, and prints each group's line timing and off time
+     - E3_FIGURES (the issue 13 CI run; notes/drv-tran-load.md); the groups' off times spread over 2 ps (pending var_off_spread)
+   * - N1
+     - `make run` failed from a fresh clone: the core's layout was not built
+     - major
+     - every target that simulates depends on the one build target (`make`); .ci/run runs `make run` in a clean clone of its commit
+     - N1_FIGURES (the issue 13 CI run)
+   * - C1
+     - a failed calibration trial leaves every group on CAP and reads a false pass
+     - major
+     - planned: every group to DUMP when OUTL sets or RST rises (design description, section 7); not built
+     - none yet (issue 14)
+   * - C2
+     - the trim range sat on the first circuit's hand-over
+     - major
+     - planned: N_0 and the step from the hand-over as built at three corners; not built
+     - none yet (issue 14); edge_code at slow is the bench named for it
+   * - C3
+     - four trials cost about ten output cycles of wake-up
+     - major
+     - planned: the trial time cut before building; not built
+     - none yet (issue 14); wakeup is the row
+   * - C4
+     - trials crossed on a different history from running
+     - major
+     - planned: each trial after a (4, p_cal) cycle and an L = 5 cycle before the first edge; not built
+     - none yet (issue 14); pattern at ff and min_period at word 0 are the runs
+   * - C5
+     - the benches would count calibration cycles as output cycles
+     - major
+     - planned: benches skip calibration cycles and run longer by its time; not built
+     - none yet (issue 14)

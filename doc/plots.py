@@ -58,7 +58,7 @@ def edge_delay(run, out):
     fig, axis = figure("edge delay from the VAR clock edge, word 116508")
     for corner in CORNERS:
         folder = os.path.join(run, "spec", "synth", f"{corner}_word_116508")
-        data = [r for r in rows(os.path.join(folder, "periods.csv")) if r["p"] and int(r["n"]) >= 21]
+        data = [r for r in rows(os.path.join(folder, "periods.csv")) if r["p"] and int(r["n"]) >= 12]
         if not data:
             fail(f"{folder}: no edges in the window")
         axis.plot([int(r["p"]) for r in data], [float(r["delay_ns"]) for r in data], ".", ms=4,
@@ -66,7 +66,7 @@ def edge_delay(run, out):
     axis.set_xlabel("phase code p", fontsize=8)
     axis.set_ylabel("delay (ns), extracted core", fontsize=8)
     axis.legend(fontsize=7)
-    save(fig, out, "edge_delay.png", f"{run}/spec/synth (cycles 21 on)")
+    save(fig, out, "edge_delay.png", f"{run}/spec/synth (cycles 12 on, the frequency window)")
 
 
 def dac_inl(run, out):

@@ -14,13 +14,17 @@ A SystemVerilog sequencer (phase accumulator, pipelined MASH 1-1, four-state con
 runs in ngspice through Verilator and d_cosim. All analog devices are sg13_lv transistors,
 cap_cmim and rppd, hand-written SPICE, at 1.08 to 1.32 V and -20 to 85 C.
 
-This is step 3 of the plan: the real-number model with its spur and agreement rows,
-code-hold, the sequencer re-sliced for 800 MHz and taken through the stock OpenROAD flow, its
-self-checking bench and reset test, and the datasheet (doc/datasheet.md). Every binding row of
+This is step 4 of the plan (doc/design.md describes the design): CI that fits a two-core
+machine, `make run` from a fresh clone, and rows for three edge errors that no row bounded
+before: the comparator's delay against the code on sc_top (edge_code), the model's agreement
+edge by edge (agree), and the driver's bench on its true load (drv_tran). Every binding row of
 the specification is met at the three corners, on the extracted core or on the model. The
-worst cycles that no test word visits, (L, p) = (3, 0) and (4, 63), still lose their edges
-at slow, in the pattern bench and in code-hold at KH = 0 (notes/window-slow-corner.md, five
-attempts); signoff/pending lists them with the other open items.
+two new rows are missed and stand in signoff/pending with their figures: the delay from the
+crossing to OUTL spreads by about 30 ps over the codes, because V_REF at the crossing moves
+with the crossing's time in the cycle, and the model's edges sit up to 49 ps from the
+transistors' at slow. The worst cycles that no test word visits, (L, p) = (3, 0) and (4, 63),
+still lose their edges at slow (notes/window-slow-corner.md, five attempts); the calibration
+of x is the next step.
 
 ## Block diagram
 
@@ -117,13 +121,14 @@ in signoff/pending (ci_time).
 On a fresh machine of this project's kind (the `chip` image: ngspice 45 with d_cosim,
 Verilator, Icarus, Magic, Netgen, KLayout, the IHP SG13G2 kit in PDK_ROOT, and `signoff`):
 
-    make run            # the main job: the whole synthesizer on transistors at typical,
-                        # word 116508 (180 MHz; WORD=... for another), printing its output
-                        # periods, its frequency error and the other synth figures; it
-                        # names the rows that do not apply at the word and exits 0 when
-                        # the others are met
-    bash .ci/run        # the tests: installs what it uses, builds from source, runs
-                        # `signoff run` on each configuration in signoff/, prints signoff/pending
+    make run            # the main job: builds what it simulates, then the whole synthesizer
+                        # on transistors at typical, word 116508 (180 MHz; WORD=... for
+                        # another), printing its output periods, its frequency error and the
+                        # other synth figures; it names the rows that do not apply at the
+                        # word and exits 0 when the others are met (about 5 CPU-minutes)
+    bash .ci/run        # the tests: installs what it uses, runs `make run` in a clean clone,
+                        # builds from source, runs `signoff run` on each configuration in
+                        # signoff/, prints signoff/pending and the CPU time by bench
 
 The project needs `signoff`, the project's tested sign-off command (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
@@ -139,14 +144,14 @@ that failed stands in signoff/pending with its reason, which is where this step 
 | layout/ | sc_core.tcl, the Magic Tcl script that draws the core from the kit's generators (`make layout`, GDS under build/); sc_core_png.py renders doc/sc_core_layout.png (`make layout-png`) |
 | rtl/ | the sequencer stile_seq (stile_seq.sv, stile_seq_phase.sv, stile_seq_add6.sv), its d_cosim wrapper (rtl/cosim), rtl/Makefile |
 | tb/ | the sequencer's self-check (P and L sequences of the design description, section 2, code-hold, the W latency; `make check`), its reset test (seq_reset.sv, `make logic-reset`) and the self-checking bench around the model (logic_tb.sv, logic_tb.py) |
-| model/ | the real-number model (stile_model.sv, with the sequencer's RTL inside), its block runs (characterise.py, char_dc.sp, char_tran.sp), the spectrum (spectrum.py, `make model-test`), the commands model_spur, agree and sweep (`make sweep`, doc/model_sweep.csv) |
+| model/ | the real-number model (stile_model.sv, with the sequencer's RTL inside, built by Verilator), its block runs (characterise.py, char_dc.sp, char_tran.sp), the spectrum (spectrum.py, `make model-test`), the commands model_spur, agree and sweep (`make sweep`, doc/model_sweep.csv) |
 | flow/ | the sequencer through the stock OpenROAD flow for ihp-sg13g2: config.mk, the SDC, run.sh (`make flow`, results under build/flow) |
 | benches/ | plain ngspice decks, with Python post scripts where a figure needs the waveforms; benches/crossed/ holds the crossed-corner configuration (`make crossed`, not in CI) |
 | signoff/ | stile_clock.toml (kind models: every row, sc_core extracted), sc_core.toml (kind analog: the drawn core's DRC, LVS and INL), the unchanged copies of the locked limits, pending |
 | tests/faults/ | planted faults, as patches that signoff applies to a copy |
 | tests/cases/ | inputs of the spectrum code's own tests |
 | notes/ | each design failure met, with cause and fix |
-| doc/ | datasheet.md with its plots (`make plots`, doc/plots.py, from the run folders of `make test`), design_review.rst (every review finding, its fix and the run that covers it), sc_core_layout.png (`make layout-png`), model_sweep.csv |
+| doc/ | design.md (the design description: how an edge is made, the sequencer, the blocks, the budgets, the changes from the first plan), datasheet.md with its plots (`make plots`, doc/plots.py, from the run folders of `make test`), design_review.rst (every review finding, its fix and the run that covers it), sc_core_layout.png (`make layout-png`), model_sweep.csv (generated by model/sweep.py, `make sweep`), ci_time.py (CPU time by bench, which .ci/run prints) |
 
 ### Blocks and ports
 
@@ -221,13 +226,14 @@ OUTL/RST), which the budget did not count (notes/drv-current-budget.md).
 | comp_noise | benches/comp_noise.sp | vn_in_uv, period_jitter_ps (an estimate from .noise) |
 | comp_delay | benches/comp_delay.sp | td_ns, td_code_change_ps, icomp_ua, kick_mv |
 | comp_offset | benches/comp_offset.sp | offset_mv (one mismatch sample a run; the row takes the sigma of 20) |
-| drv_tran | benches/drv_tran.sp | out_high_min_ns, out_low_min_ns, out_edges_start, edges_per_cycle_max, idrv_ua, ipd_ua |
+| drv_tran | benches/drv_tran.sp | sc_drv among sc_top's blocks, its lines on sc_core's steering pairs (the extracted core, design review E3): out_high_min_ns, out_low_min_ns, out_edges_start, edges_per_cycle_max, idrv_ua, ipd_ua, each group line's crossings at VAR's edges, var_offG_ps (the group's off time T + t_f - t_r) and var_off_spread_ps |
 | bias_wake | benches/bias_wake.sp | vbp_settle_ns, vref_settle_ns, vref_v, block currents (sc_comp as the load), iref_margin_v |
 | var_len | benches/var_len.sp | var_len_ps, var_err_ps, csrc_swing_mv: the VAR state's length as the DAC's charge sees it, from the start count's settled operating point |
 | headroom | benches/headroom.sp + headroom_post.py (`make headroom`) | each DAC and comparator device's margin into saturation, sat_margin_min_mv |
 | hold | benches/hold.sp + hold_post.py | sc_top and the sequencer in code-hold at KH = 0 from EN (p = 63, L = 4 in every cycle), at ss: edges_per_cycle_max, edges_per_cycle_min, code_errors, rst_margin_ns |
 | model_spur | model/model_spur.py (command) | block runs at the sample, then the model at 12 words from 175 to 185 MHz: spur_dbc, worst over the words (spurs.csv) |
-| agree | model/agree.py + benches/agree.sp (command) | the model and sc_top with the sequencer at word 116508, periods 5 to 28 from EN: period_model_ns, period_transistor_ns, period_diff_pct |
+| agree | model/agree.py + benches/agree.sp (command) | the model and sc_top with the sequencer at word 116508, periods 5 to 16 from EN: period_model_ns, period_transistor_ns, period_diff_pct; over the same edges edge_diff_mean_ps and edge_diff_max_ps, the largest per-edge difference once the mean is taken out (design review E2; agree_edges.csv) |
+| edge_code | benches/edge_code.sp | sc_top from pattern sources and a settled start, 16 codes from p = 0 to 63, each in two L = 5 cycles with the second measured (its crossing 5 T after the last): td_code_spread_ps, the spread of the delay from CAP crossing V_REF's settled level to OUTL (design review E1), td_vref_as_is_spread_ps, vref_cross_spread_mv, cross_step_err_ps (the crossing's error from the ideal steps, the mean taken out) |
 | logic_tb | tb/logic_tb.py (command) | the sequencer around the model in Icarus: failures |
 | logic_reset | `make logic-reset` (command) | the sequencer in Icarus from all-unknown registers: unknown_outputs |
 | flow | flow/run.sh (command) | route_violations, slack_slow_ns, slack_fast_ns, derate_pct |
@@ -237,4 +243,7 @@ source on a supply of its own with the pin's 0.5 pF, OUT drives 50 fF, every seq
 reaches the analog through 1 kOhm and 5 fF. The sequencer is held in logic reset for 15 ns
 while the IP is off; EN rises at 17 ns and every figure counts from EN's edge. A cycle with no
 OUT edge or more than one, or an edge in the start count, makes fout_err_ppm 1e6, so the row
-fails. The transient takes steps of at most 15 ps with the KLU solver (notes/synth-ci-time.md).
+fails. The frequency window is periods 12 to 35 from EN, two cycles after the slowest wake-up,
+and the run stops after 38 cycles (notes/synth-window.md). The transient takes steps of at
+most 20 ps with the KLU solver and XSPICE's trtol kept at ngspice's default of 7
+(notes/synth-ci-time.md, notes/ci-time.md).

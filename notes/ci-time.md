@@ -53,10 +53,20 @@ agree judge, which keep their own steps.
 
 **Refused.**
 - powerdown with a largest step of 20 ps: ipd_ua 0.540 → 0.439 uA at ff (within a tenth of
-  the row's 2.46 uA margin, but 19% off: the clock edges' current is sampled too coarsely), for
-  about one CPU-minute.
-- edge_code at reltol 1e-3: td_code_spread_ps moves by 0.06 ps, but cross_step_err_ps from
-  21.6 to 16.0 ps (notes/edge-code-delay.md), so both figures keep reltol 1e-4.
+  the row's 2.46 uA margin, but 19% off: the clock edges' current is sampled too coarsely); at
+  10 ps 0.521 uA, for about one CPU-minute. Both left out: the figure is not settled at either.
+- edge_code (tt, user time against 412 s at reltol 1e-4 and 20 ps): reltol 1e-3 took 267 s but
+  moved td_vref_as_is_spread_ps from 1.73 to 3.39 ps and cross_step_err_ps from 19.83 to 15.96;
+  reltol 1e-3 with 10 ps steps read 1.30 and 20.20 ps in 397 s; 40 ps steps read 2.90 and 18.03
+  ps in 416 s. The deck's steps are set by its error control, not by the largest step, and its
+  ps-level figures need reltol 1e-4 (build/e_r3, build/e_r3s10, build/z2_edge_code).
+- agree with xtrtol at tt: edge_diff_max_ps 8.556 → 8.142, but the transistors' edges moved by
+  2.3 ps (edge_diff_mean_ps 3.963 → 1.699); with 20 ps steps as well 9.378 and -1.618. A row at
+  3 ps wants its reference edges to better than that, so agree keeps synth's former settings
+  (build/ag_x7, build/ag_x7s20).
+- hold with synth's new settings: the same edge counts in 82 s against 162 s at ss (rst_margin_ns
+  -0.1538 → -0.1583), about one CPU-minute; left for the calibration step, which reworks hold.
+- dac_dc with KLU: the same time (26 s for two samples either way).
 
 **After.** The clean-clone .ci/run is in the README: its wall and CPU time and each bench's
 CPU-minutes, polled from /proc by doc/ci_time.py.
