@@ -10,7 +10,7 @@ plan (C1 to C5, for the calibration of x, not built yet). "CI run" is the clean-
 .ci/run on commit 1ff844a; "the run" is the `signoff run` of signoff/stile_clock.toml and
 signoff/sc_core.toml on commit 7032f5a (sc_core extracted, the other blocks schematic, the
 model where a row says so); "the issue 13 CI run" is the clean-clone run of .ci/run on commit
-CI13COMMIT. Severity: critical (the IP fails its function), major (a row or budget is missed),
+a889026. Severity: critical (the IP fails its function), major (a row or budget is missed),
 minor (a bench or document is wrong).
 
 .. list-table::
@@ -46,7 +46,7 @@ minor (a bench or document is wrong).
      - frequency window tied to wake-up at a dithered word
      - major
      - fixed window, periods 21 to 44 from EN, every word; since issue 13 periods 12 to 35, two cycles after the slowest wake-up (notes/synth-window.md)
-     - synth word 116508: R1_FIGURES (the issue 13 CI run)
+     - synth word 116508: tt 17.7, ss 24.6, ff 15.2 ppm (the issue 13 CI run)
    * - R2
      - window caught V_REF still settling at slow
      - major
@@ -141,7 +141,7 @@ minor (a bench or document is wrong).
      - CI time
      - major
      - synth with KLU, steps of at most 15 ps and 48 cycles; pattern and var_len from the start count's settled operating point, pattern's mismatch samples through the first worst loop only; powerdown over 50 ns (notes/synth-ci-time.md). Issue 13: synth's window 12 to 35 over 38 cycles, 20 ps steps and xtrtol; the driver fault aimed at spur_nominal; the model by Verilator; agree over 12 periods; var_len at 4 ps and drv_tran at 10 ps steps; KLU in the other transients (notes/ci-time.md)
-     - T7_FIGURES (the issue 13 CI run)
+     - 29.4 minutes and 187.8 CPU-minutes of user time on 8 cores, against 35 and 180 (pending ci_time; the README's table by bench) (the issue 13 CI run)
    * - T8
      - `make run` ended in a make error at words with nonzero MASH bits
      - minor
@@ -176,22 +176,22 @@ minor (a bench or document is wrong).
      - the comparator's delay moves with the code on sc_top, and comp_delay on ideal ramps cannot see it
      - major
      - measured, not yet mended: edge_code on sc_top with the extracted core, 16 codes each crossing 5 T after the last; the delay follows V_REF's level at the crossing, which recovers from the comparator's kick at the reset (notes/edge-code-delay.md); the fix comes with the symmetric hand-over
-     - edge_code_delay: E1_FIGURES (the issue 13 CI run, limit 2, pending)
+     - edge_code_delay: td_code_spread_ps 33.50 tt, 29.67 ss, 32.43 ff; against V_REF as it is at the crossing 1.73, 2.42, 2.46 ps (the issue 13 CI run, limit 2, pending)
    * - E2
      - the agreement row on the 24-period mean cannot fail below about 270 ps of edge error
      - major
      - agree prints the largest per-edge difference once the mean is taken out, own row at 3 ps; the window is 12 periods (notes/agree-ci-time.md)
-     - model_edge_agreement: E2_FIGURES (the issue 13 CI run, limit 3, pending; notes/agree-per-edge.md); model_agreement E2_MEAN
+     - model_edge_agreement: edge_diff_max_ps 8.56 tt, 48.74 ss, 6.79 ff (the issue 13 CI run, limit 3, pending; notes/agree-per-edge.md); model_agreement 0.0126 / 0.0240 / 0.0123 % (limit 0.2, met)
    * - E3
      - drv_tran loads each group line with half its switch gate and no wiring
      - minor
      - drv_tran drives sc_core itself (the extracted core) among sc_top's blocks, and prints each group's line timing and off time
-     - E3_FIGURES (the issue 13 CI run; notes/drv-tran-load.md); the groups' off times spread over 2 ps (pending var_off_spread)
+     - out_pulse_high 1.391 ns least (ff), out_pulse_low 2.009 ns least (ss), start_quiet 0, idrv_ua 305.0 at tt against 263.4 on the half load (the issue 13 CI run; notes/drv-tran-load.md); the groups' off times spread over 2 ps (pending var_off_spread)
    * - N1
      - `make run` failed from a fresh clone: the core's layout was not built
      - major
      - every target that simulates depends on the one build target (`make`); .ci/run runs `make run` in a clean clone of its commit
-     - N1_FIGURES (the issue 13 CI run)
+     - `make run` in a clean clone with nothing built: exit 0, every row met or not applying at word 116508 (fout_err_ppm 17.67) (the issue 13 CI run)
    * - C1
      - a failed calibration trial leaves every group on CAP and reads a false pass
      - major

@@ -52,69 +52,107 @@ of x is the next step.
 
 ## Results
 
-From the `signoff run` of signoff/stile_clock.toml on commit 7032f5a (working tree, 8 cores;
-run folders under build/signoff/stile_clock): the core extracted, the other blocks schematic,
-the model where the row says so. The drawn core's own rows are from the clean-clone CI run of
-1ff844a (signoff/sc_core.toml); its layout and schematic have not changed since. "met" and "missed" are signoff's verdicts. The
-datasheet (doc/datasheet.md) gives every figure by corner.
+From the clean-clone CI run of commit a889026 (`bash .ci/run` with an empty HOME, 8 cores; the
+commits after it change documents and notes only): `signoff run` of signoff/stile_clock.toml
+and signoff/sc_core.toml, the core extracted, the other blocks schematic, the model where the
+row says so. "met" and "missed" are signoff's verdicts. The datasheet (doc/datasheet.md) gives
+every figure by corner.
 
 | row | limit | result | where (worst) | source | status |
 |---|---|---|---|---|---|
-| function_tt: mean f over periods 21 to 44, each test word | at most 500 ppm | 15.1 / 59.6 / 6.6 ppm (86016 / 172032 / 116508) | tt_1v20_27c | extracted core | met |
-| fout_accuracy: the same at every corner | at most 500 ppm | ss 2.6 / 97.5 / 51.6, ff 39.3 / 119.2 / 15.3 ppm | ff_1v32_85c, 172032 | extracted core | met |
+| function_tt: mean f over periods 12 to 35, each test word | at most 500 ppm | 18.5 / 33.2 / 17.7 ppm (86016 / 172032 / 116508) | tt_1v20_27c, 172032 | extracted core | met |
+| fout_accuracy: the same at every corner | at most 500 ppm | ss 14.2 / 109.5 / 24.6, ff 61.9 / 91.9 / 15.2 ppm | ss_1v08_m20c, 172032 | extracted core | met |
 | dac_inl: worst of 20 mismatch samples | at most 1 LSB | 0.271 LSB | tt, sample 3 | extracted array | met |
-| wakeup: from EN to the end of the first good period, over M·T | at most 20 cycles | tt 8.23 / 7.72, ss 9.38 / 8.86, ff 8.12 / 7.61 (86016 / 172032) | ss_1v08_m20c, 86016 | extracted core | met |
-| supply_current at 200 MHz | at most 0.65 mA | 0.599 mA | tt, word 0 | extracted core | met |
+| wakeup: from EN to the end of the first good period, over M·T | at most 20 cycles | tt 8.23 / 7.73, ss 9.38 / 8.86, ff 8.12 / 7.62 (86016 / 172032) | ss_1v08_m20c, 86016 | extracted core | met |
+| supply_current at 200 MHz | at most 0.65 mA | 0.600 mA | tt, word 0 | extracted core | met |
 | powerdown_current, clock running | at most 3 uA | 0.540 uA | ff_1v32_85c | extracted core | met |
 | spur: 12 words from 175 to 185 MHz, 20 mismatch samples | at most -36 dBc | -36.40 dBc | tt, sample 8, word 131072 | model | met |
 | spur_stretch | at most -45 dBc | -36.40 dBc | as spur | model | missed (stretch) |
-| model_agreement: mean period over 24 cycles, word 116508 | at most 0.2 % | 0.0098 / 0.0067 / 0.0090 % (tt / ss / ff) | tt | model and extracted core | met |
+| spur_nominal (own): the spur at the nominal sample, the planted driver fault's row | at most -36 dBc | -41.94 dBc | tt, word 131072 | model | met |
+| model_agreement: mean period over periods 5 to 16, word 116508 | at most 0.2 % | 0.0126 / 0.0240 / 0.0123 % (tt / ss / ff) | ss_1v08_m20c | model and extracted core | met |
+| model_edge_agreement (own, E2): largest per-edge difference, the mean taken out | at most 3 ps | 8.56 tt, 48.74 ss, 6.79 ff ps | ss_1v08_m20c | model and extracted core | missed, pending |
+| edge_code_delay (own, E1): the crossing-to-OUTL delay's spread over 16 codes | at most 2 ps | 33.50 tt, 29.67 ss, 32.43 ff ps | tt_1v20_27c | extracted core | missed, pending |
 | comparator_jitter (stretch), estimate from .noise | at most 1 ps rms | 1.97 tt, 1.76 ss, 3.10 ff ps rms | ff_1v32_85c | schematic | missed (stretch) |
 | logic_bench: the sequencer around the model | 0 failures | 0 | tt | model | met |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | | RTL | met |
 | flow_routing, flow_slack_slow, flow_slack_fast, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, +0.026 ns, +0.102 ns, 5 % | slow Liberty | stock OpenROAD flow | met |
-| sc_core drc, lvs (signoff/sc_core.toml) | zero errors, match | 0 markers, match; area 7764.8 um2 | | layout | met |
+| sc_core drc, lvs, dac_inl (signoff/sc_core.toml) | zero errors, match, at most 1 LSB | 0 markers, match, 0.271 LSB; area 7764.8 um2 | | layout | met (SIGNOFF PASS) |
 | one_edge_per_cycle (own, R3) | at most 1 | 1 at every corner and test word | | extracted core | met |
 | min_period (own, R3) | at least 4.98 ns | 5.353 ns | ss_1v08_m20c, 86016 | extracted core | met |
-| out_fall_tracking (own, S2) | at most 40 ps | 10.16 ps | tt_1v20_27c, 86016 | extracted core | met |
-| out_pulse_high / out_pulse_low (own, S1) | at least 1 / 1.5 ns | 1.390 / 2.009 ns | ff / ss | schematic | met |
-| start_quiet (own, S3) | at most 0 | 0 | every corner | schematic | met |
+| out_fall_tracking (own, S2) | at most 40 ps | 11.77 ps | tt_1v20_27c, 86016 | extracted core | met |
+| out_pulse_high / out_pulse_low (own, S1) | at least 1 / 1.5 ns | 1.391 / 2.009 ns | ff / ss | schematic driver, extracted core as its load | met |
+| start_quiet (own, S3) | at most 0 | 0 | every corner | schematic driver, extracted core as its load | met |
 | iref_pin_margin (own, T4) | at least 0.25 V | 0.326 V | ss_1v08_m20c | schematic | met |
 | comp_offset (own, T3), sigma of 20 samples | at most 3 mV | 2.93 mV | tt | schematic | met |
 | code_step (own, T2) | at most 2% | 1.58 tt, 0.35 ff; ss no figure (lost edges) | ss_1v08_m20c | extracted core | missed, pending |
 | pattern_margin (own, T1, F1): OUTL setting to RST rising | at least 0.15 ns | tt 0.299, ff 0.793; ss -1 (the first (3, 0) loses its edge) | ss_1v08_m20c | extracted core | missed, pending |
-| pattern_margin_mc (own, F1), 10 samples at ss | at least 0.15 ns | -1 in eight samples, -0.164 in one, one operating point failed | ss_1v08_m20c | extracted core | missed, pending |
+| pattern_margin_mc (own, F1), 10 samples at ss | at least 0.15 ns | -1 in nine samples, -0.164 in sample 5 | ss_1v08_m20c | extracted core | missed, pending |
 | pattern_edges (own) | at most 1 | 1 at every corner | | extracted core | met |
 | pattern_lost_edges (own) | at least 1 | 1 at tt and ff; 0 at ss | ss_1v08_m20c | extracted core | missed, pending |
 | pattern_current (own, T5) | at most 0.6 mA | 0.659 mA | tt | extracted core | missed, pending |
-| var_len_csrc (own, F3) | at most 50 mV | 204 to 244 mV | ff_1v32_85c | extracted core | missed, pending |
-| var_length (own) | at most 2 ps | 26.1 tt, 83.6 ss, 13.5 ff ps | ss_1v08_m20c | extracted core | missed, pending |
+| var_len_csrc (own, F3) | at most 50 mV | 204 to 243 mV | ff_1v32_85c | extracted core | missed, pending |
+| var_length (own) | at most 2 ps | 25.4 tt, 83.4 ss, 13.1 ff ps | ss_1v08_m20c | extracted core | missed, pending |
 | hold_edges_max / hold_edges_min (own, R5): code-hold at KH = 0 | 1 edge a cycle | 0 in every cycle (OUTL 0.15 ns after RST) | ss_1v08_m20c | extracted core | min missed, pending |
 
 Every binding row of the specification is met at the three corners. The test words keep
-every edge at slow (least rst_margin_ns 0.303 at ss_1v08_m20c, word 86016); the pattern
+every edge at slow (least rst_margin_ns 0.300 at ss_1v08_m20c, word 86016); the pattern
 bench's (3, 0) and (4, 63) cycles, which no test word visits, and code-hold at KH = 0, which
 repeats (4, 63), lose theirs there. The run at word 0 (200 MHz, tt), made for supply_current,
-gives a first period of 4.952 ns after EN, below 4T - T/64, while V_REF still settles; it
+gives a first period of 4.954 ns after EN, below 4T - T/64, while V_REF still settles; it
 stands in signoff/pending (first_period_200mhz).
+
+The two new own rows measure edge errors that no row bounded before. On sc_top with the DAC
+switching, the delay from CAP crossing V_REF's settled level to OUTL spreads by about 30 ps
+over the codes at every corner; measured against V_REF as it is at the crossing it spreads
+by only 1.7 to 2.5 ps, so the cause is V_REF's level, which recovers through the cycle from
+the comparator's kick at the reset (notes/edge-code-delay.md). The model's edges follow the
+transistors' within 6.8 to 8.6 ps at tt and ff once their mean is taken out, and 48.7 ps at
+ss, where the K = 0 cycle crosses late (notes/agree-per-edge.md).
 
 Four planted faults are caught. In signoff/sc_core.toml, lvs catches
 tests/faults/unit_plan_typo.patch (one mistyped digit of the unit plan in layout/sc_core.tcl)
 and tests/faults/dac_groups_crossed.patch (two groups' steering lines crossed in the
 schematic, which the drawn core no longer matches). In signoff/stile_clock.toml,
 tests/faults/drv_msb_index_slip.patch (group 5's SB gate in sc_drv on K4) moves the model's
-spur to -23.3 to -28.2 dBc in every sample, and tests/faults/mash_carry_dropped.patch (the
-MASH first stage's carry into the top slice dropped) fails logic_bench.
+spur at the nominal sample to -24.84 dBc (row spur_nominal, one model run in place of the
+spur row's twenty), and tests/faults/mash_carry_dropped.patch (the MASH first stage's carry
+into the top slice dropped) fails logic_bench with 12 failures.
 
-The clean-clone .ci/run of commit 9de3e39 (empty HOME, 8 cores) exited 0 with SIGNOFF PASS for
-sc_core and SIGNOFF OPEN for stile_clock, with the same figures as above and both of
-stile_clock's faults caught (drv_msb_index_slip: -23.3 to -28.2 dBc over the 20 samples). CI
-is over its time: that run took 78.4 minutes of wall time, about 20 of them shared with
-another run, and 442 CPU-minutes of user time (/usr/bin/time), against the 30 minutes and
-200 CPU-minutes aimed at. synth takes 15 to 18 minutes a run (ten runs), the model's block runs
-about 2.5 minutes for each of the spur row's 20 samples and again for its planted fault, agree
-12 to 14 minutes a corner, pattern and var_len as before (notes/synth-ci-time.md). It stands
-in signoff/pending (ci_time).
+### CI time
+
+The clean-clone run of commit a889026 (`/usr/bin/time bash .ci/run`, empty HOME, 8 cores,
+nothing else running) exited 0 in 29.4 minutes of wall time and 187.8 CPU-minutes of user time
+(1.3 of system time): within the 35 minutes, over the 180 CPU-minutes of the design
+description's section 4 by 4%, so it stands in signoff/pending (ci_time). `make run` ran in a
+clean clone of the same commit beside the tests and met its rows. In that run the shared
+folder was not beside the clone, so signoff's lock check read "not applicable"; `signoff lock`
+in the working tree passes. The CPU time by bench, polled from /proc once a second by
+doc/ci_time.py (the run's table; processes shorter than a second are missed, so it sums to
+185.7 of the 189.1 minutes of user and system time):
+
+| bench | runs | CPU-minutes | share |
+|---|---|---|---|
+| synth | 10 | 50.4 | 27.1% |
+| model_spur (20 samples and the nominal one) | 21 | 28.5 | 15.4% |
+| edge_code | 3 | 20.6 | 11.1% |
+| pattern (3 corners and 10 samples at ss) | 13 | 19.6 | 10.6% |
+| agree | 3 | 17.6 | 9.5% |
+| drv_tran | 3 | 7.3 | 3.9% |
+| var_len | 3 | 6.3 | 3.4% |
+| dac_dc (20 samples) | 20 | 6.0 | 3.3% |
+| sc_core: dac_dc (20 samples) | 20 | 5.5 | 2.9% |
+| make run: synth | 1 | 4.7 | 2.5% |
+| flow | 1 | 4.0 | 2.2% |
+| powerdown | 1 | 2.7 | 1.5% |
+| hold | 1 | 2.7 | 1.5% |
+| bias_wake | 3 | 2.5 | 1.4% |
+| builds, checks, signoff itself (other) | | 1.7 | 0.9% |
+| fault drv_msb_index_slip, fault mash_carry_dropped | 2 | 3.2 | 1.8% |
+| logic_tb | 1 | 1.3 | 0.7% |
+| comp_offset (20 samples), comp_noise, logic_reset, the sc_core faults | | 0.9 | 0.5% |
+
+The run before this step took 264 CPU-minutes; notes/ci-time.md gives each saving and the
+figures it moved, and the settings refused. TWO_CORE_RESULT
 
 ## Two commands
 
@@ -204,16 +242,18 @@ Changes from the first plan (design description, section 6), each taken for a re
 
 | block | VDDA current at tt | budget (design description, section 4) | run |
 |---|---|---|---|
-| sc_core (DAC, 64 units) | 97.1 uA | 96 uA | bias_wake, CI run |
-| sc_bias | 37.7 uA | 40 uA | bias_wake, CI run |
-| sc_vref | 10.6 uA | 10 uA | bias_wake, CI run |
-| sc_comp | 185.4 uA | 200 uA | bias_wake (icomp_ua, sc_comp as the load), CI run |
-| sc_drv with OUT into 50 fF, L = 4 (200 MHz) | 263.4 uA | 150 uA | drv_tran (idrv_ua), CI run |
-| whole synthesizer at 200 MHz | 599.1 uA | 650 uA (specification) | synth, word 0 (row supply_current), CI run |
-| whole synthesizer, L = 4 with the code changing every cycle | 659.0 uA | 600 uA (own row) | pattern, CI run |
+| sc_core (DAC, 64 units) | 97.1 uA | 96 uA | bias_wake, CI run of a889026 |
+| sc_bias | 37.7 uA | 40 uA | bias_wake, CI run of a889026 |
+| sc_vref | 10.6 uA | 10 uA | bias_wake, CI run of a889026 |
+| sc_comp | 185.4 uA | 200 uA | bias_wake (icomp_ua, sc_comp as the load), CI run of a889026 |
+| sc_drv with OUT into 50 fF, L = 4 (200 MHz), its lines on sc_core | 305.0 uA | 150 uA | drv_tran (idrv_ua), CI run of a889026 |
+| whole synthesizer at 200 MHz | 599.7 uA | 650 uA (specification) | synth, word 0 (row supply_current), CI run of a889026 |
+| whole synthesizer, L = 4 with the code changing every cycle | 659.0 uA | 600 uA (own row) | pattern, CI run of a889026 |
 
 sc_drv is over its budget: each of the 14 group lines toggles twice a cycle (at VAR and at
-OUTL/RST), which the budget did not count (notes/drv-current-budget.md).
+OUTL/RST), which the budget did not count (notes/drv-current-budget.md). On sc_core's own
+lines, with their wiring, it draws 41 uA more than on the half load its bench had before
+(notes/drv-tran-load.md).
 
 ### What the benches measure
 

@@ -15,10 +15,9 @@ core (units, steering switches, capacitor and reset switch) is drawn.
 
 Every figure below names its run and says whether it comes from the transistors with the drawn
 core extracted ("extracted": sc_core from its layout, the other blocks schematic with estimated
-wires), from schematics alone, or from the real-number model. "The run" is the `signoff run
-signoff/stile_clock.toml` of commit 7032f5a, whose run folders lie under
-build/signoff/stile_clock. The drawn core's DRC, LVS and area are from the clean-clone CI run
-of 1ff844a (signoff/sc_core.toml); the core's layout and schematic have not changed since.
+wires), from schematics alone, or from the real-number model. "The run" is the clean-clone CI
+run of commit a889026 (`bash .ci/run`: `signoff run` of signoff/stile_clock.toml and
+signoff/sc_core.toml), whose run folders lie under build/signoff in that clone.
 
 ## Pins
 
@@ -52,27 +51,34 @@ Limits are the specification's; "own" rows are the project's, from its design re
 
 | parameter | conditions | tt_1v20_27c | ss_1v08_m20c | ff_1v32_85c | limit | source |
 |---|---|---|---|---|---|---|
-| output frequency error, mean of periods 21 to 44 from EN | W = 86016 (4 + 21/64) | 15.07 ppm | 2.58 ppm | 39.30 ppm | at most 500 ppm | extracted, synth |
-| | W = 172032 (4 + 42/64) | 59.60 ppm | 97.51 ppm | 119.20 ppm | at most 500 ppm | extracted, synth |
-| | W = 116508 (180.000 MHz, MASH bits 1820) | 6.64 ppm | 51.64 ppm | 15.27 ppm | at most 500 ppm | extracted, synth |
-| wake-up, EN to the first good period | W = 86016 / 172032 | 8.23 / 7.72 cycles | 9.38 / 8.86 cycles | 8.12 / 7.61 cycles | at most 20 cycles | extracted, synth |
-| shortest period from EN (own, design review R3) | the three test words | 5.3638 ns | 5.3526 ns | 5.3645 ns | at least 4.98 ns | extracted, synth |
+| output frequency error, mean of periods 12 to 35 from EN | W = 86016 (4 + 21/64) | 18.50 ppm | 14.17 ppm | 61.89 ppm | at most 500 ppm | extracted, synth |
+| | W = 172032 (4 + 42/64) | 33.18 ppm | 109.51 ppm | 91.94 ppm | at most 500 ppm | extracted, synth |
+| | W = 116508 (180.000 MHz, MASH bits 1820) | 17.67 ppm | 24.59 ppm | 15.16 ppm | at most 500 ppm | extracted, synth |
+| wake-up, EN to the first good period | W = 86016 / 172032 | 8.23 / 7.73 cycles | 9.38 / 8.86 cycles | 8.12 / 7.62 cycles | at most 20 cycles | extracted, synth |
+| shortest period from EN (own, design review R3) | the three test words | 5.3655 ns | 5.3534 ns | 5.3647 ns | at least 4.98 ns | extracted, synth |
 | OUT rising edges in one cycle (own, R3) | the three test words | 1 | 1 | 1 | exactly 1 | extracted, synth |
-| OUT high time spread (own, second review case 2) | the three test words | 10.16 ps | 8.80 ps | 6.71 ps | at most 40 ps | extracted, synth |
-| analog supply current | 200 MHz (W = 0) | 0.599 mA | | | at most 0.65 mA | extracted, synth |
+| OUT high time spread (own, second review case 2) | the three test words | 11.77 ps | 10.05 ps | 7.79 ps | at most 40 ps | extracted, synth |
+| analog supply current | 200 MHz (W = 0) | 0.600 mA | | | at most 0.65 mA | extracted, synth |
 | analog supply current, four-state cycles, code changing every cycle (own) | pattern | 0.659 mA | | | at most 0.6 mA | extracted, pattern |
 | power-down current, state clock running | EN low | | | 0.540 uA | at most 3 uA | extracted, powerdown |
 | DAC INL before trim | worst of 20 mismatch samples (sample 3) | 0.271 LSB | | | at most 1 LSB | extracted array, dac_dc |
 | largest non-harmonic spur | 12 words, 175 to 185 MHz, worst of 20 mismatch samples (sample 8, W = 131072) | -36.40 dBc | | | at most -36 dBc (stretch -45) | model, model_spur |
-| model against transistors, mean period over 24 cycles | W = 116508 | 0.0098 % | 0.0067 % | 0.0090 % | at most 0.2 % | model and extracted, agree |
+| | the same at the nominal sample (own) | -41.94 dBc | | | at most -36 dBc | model, model_spur |
+| model against transistors, mean period over periods 5 to 16 | W = 116508 | 0.0126 % | 0.0240 % | 0.0123 % | at most 0.2 % | model and extracted, agree |
+| model against transistors, largest per-edge difference once the mean is taken out (own, E2) | W = 116508, edges 5 to 17 | 8.56 ps | 48.74 ps | 6.79 ps | at most 3 ps | model and extracted, agree |
+| comparator and latch delay's spread over 16 codes, from CAP crossing V_REF's settled level to OUTL (own, E1) | each crossing 5 T after the last, L = 5 | 33.50 ps | 29.67 ps | 32.43 ps | at most 2 ps | extracted, edge_code |
+| | the same against V_REF as it is at the crossing | 1.73 ps | 2.42 ps | 2.46 ps | | extracted, edge_code |
+| | the crossing's error from the ideal steps (p + 1)·T/64, spread | 19.83 ps | 78.97 ps | 12.77 ps | | extracted, edge_code |
 | comparator period jitter, an estimate from .noise | | 1.97 ps rms | 1.76 ps rms | 3.10 ps rms | stretch 1 ps rms | schematic, comp_noise |
 | comparator offset sigma (own) | 20 mismatch samples | 2.93 mV | | | at most 3 mV | schematic, comp_offset |
-| OUT high time, least (own, second review case 1) | crossing 0.15 ns before RST included | 1.864 ns | 2.970 ns | 1.390 ns | at least 1 ns | schematic, drv_tran |
-| OUT low time, least (own) | 5 ns period | 3.116 ns | 2.009 ns | 3.590 ns | at least 1.5 ns | schematic, drv_tran |
+| OUT high time, least (own, second review case 1) | crossing 0.15 ns before RST included | 1.865 ns | 2.971 ns | 1.391 ns | at least 1 ns | schematic driver on the extracted core, drv_tran |
+| OUT low time, least (own) | 5 ns period | 3.116 ns | 2.009 ns | 3.590 ns | at least 1.5 ns | schematic driver on the extracted core, drv_tran |
+| driver current with OUT into 50 fF, L = 4 | on sc_core's lines | 305.0 uA | 266.6 uA | 369.0 uA | budget 150 uA at tt | schematic driver on the extracted core, drv_tran |
+| groups' off time T + t_f - t_r at the switches, spread over the seven groups | 50% crossings, K = 0 cycle | 2.83 ps | 5.23 ps | 2.19 ps | budget 2 ps | schematic driver on the extracted core, drv_tran |
 | IREF pin below VDDA (own, review T4) | enabled, settled | 0.527 V | 0.326 V | 0.728 V | at least 0.25 V | schematic, bias_wake |
 | OUTL set to reset, worst cycles (own, F1) | (3, 0), (4, 63), alternating p = 0 and 63 | 0.299 ns | edge lost (-1) | 0.793 ns | at least 0.15 ns | extracted, pattern |
 | code step error (own, F3) | alternating p = 0 and 63, L = 4 | 1.58 % | no figure (edges lost) | 0.35 % | at most 2 % | extracted, pattern |
-| VAR length against T (own) | K = 0 and 63 cycles | 26.1 ps | 83.6 ps | 13.5 ps | at most 2 ps | extracted, var_len |
+| VAR length against T (own) | K = 0 and 63 cycles | 25.4 ps | 83.4 ps | 13.1 ps | at most 2 ps | extracted, var_len |
 | code-hold at KH = 0 (own, R5) | p = 63, L = 4 from EN | | edge lost in every cycle | | one edge a cycle | extracted, hold |
 | sequencer around the model: failed checks | logic_tb | 0 | | | 0 | model, logic_tb |
 | sequencer outputs unknown after reset | Icarus | 0 | | | 0 | RTL, logic_reset |
@@ -141,10 +147,12 @@ with nonzero MASH bits, and the row takes the worst line over the words.
 ![model spectrum at 180 MHz](model_spectrum.png)
 
 `make sweep` runs the model at typical over 207 words from 160 to 200 MHz and writes each
-word's 24-cycle frequency error, largest spur and shortest period to doc/model_sweep.csv.
+word's 24-cycle frequency error (periods 12 to 35, as synth), largest spur and shortest period
+to doc/model_sweep.csv.
 
-The table of the last `make sweep` (tt_1v20_27c, no mismatch sample) covers 160.0001 to
-200.0000 MHz. The largest 24-cycle frequency error is 304 ppm (W = 38011, 193.0 MHz), the
+The table of the last `make sweep` (tt_1v20_27c, no mismatch sample, commit 2f897fb) covers
+160.0001 to 200.0000 MHz. The largest 24-cycle frequency error is 361 ppm (W = 30146,
+194.4 MHz), the
 largest spur -41.94 dBc (W = 131072, 177.8 MHz), and no edge is lost. Four words near
 200 MHz (W = 1, 2, 1311 and 2621) give a shortest period of 4.9797 ns, 0.8 ps under
 4T - T/64, and are marked as failures in the table: the comparator delay that the model reads from
@@ -160,7 +168,7 @@ sequencer's own periods never fall below 255 codes (logic_tb).
 
 The drawn core (sc_core: 64 units, the cascodes and steering pairs, the 0.9 pF capacitor and
 the reset switch) is made by layout/sc_core.tcl in Magic from the kit's device generators.
-Its area is 7764.8 um2 (signoff/sc_core.toml, CI run of 1ff844a). The sequencer through the
+Its area is 7764.8 um2 (signoff/sc_core.toml, the run). The sequencer through the
 stock flow (flow/, `make flow`) has 2024 standard cells, 467 of them flops, with 41,187 um2 of
 cell area on a die of 109,843 um2 at 35% core utilisation (build/flow of the run).
 
@@ -174,14 +182,21 @@ signoff/pending lists every figure not met, with its reason; the main ones are t
   the pattern bench, and every (4, 63) cycle of code-hold at KH = 0. The test words keep
   every edge at every corner. The crossing and the comparator's delay (0.77 ns at ss against
   the 0.40 ns budget) come after the half-state reset starts (five attempts recorded).
-- The VAR length is 26 to 84 ps off T, and the common sources of the steering pairs swing
-  204 to 244 mV against 50 mV.
+- The VAR length is 13 to 83 ps off T, and the common sources of the steering pairs swing
+  204 to 243 mV against 50 mV.
 - The current with the code changing every cycle is 0.659 mA against the own 0.6 mA budget.
-- The model has no term for the time since the last crossing, on which the comparator's
-  delay depends by about 23 ps; its edges fall -2.4 to +19.9 ps from the transistors' at
-  W = 116508.
+- The comparator's delay from the crossing to OUTL spreads by about 30 ps over the codes on
+  sc_top, because V_REF at the crossing moves with the crossing's time in the cycle; against
+  V_REF as it is, the spread is 1.7 to 2.5 ps (edge_code, notes/edge-code-delay.md).
+- The model's edges sit 6.8 to 8.6 ps from the transistors' at tt and ff once the mean is
+  taken out, and 48.7 ps at ss (agree, notes/agree-per-edge.md): its comparator delay follows
+  V_REF's level in the characterisation's cycles, and it has no term for the time since the
+  last crossing, on which the delay depends by about 23 ps.
+- The driver draws 305 uA at tt on sc_core's lines against its 150 uA budget, and the groups'
+  off times spread 2.2 to 5.2 ps against 2 ps (drv_tran, notes/drv-tran-load.md).
 - The comparator's jitter estimate is 1.8 to 3.1 ps rms against the 1 ps stretch goal, and
   the spur -36.4 dBc against the -45 dBc stretch goal.
 
-The plots are made by `make plots` (doc/plots.py) from the run folders of `make test`, and
+The plots are made by `make plots` (doc/plots.py) from the run folders of `make test` (those
+in doc/ from the run's folders), and
 doc/sc_core_layout.png by `make layout-png`.

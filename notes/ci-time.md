@@ -68,5 +68,19 @@ agree judge, which keep their own steps.
   -0.1538 → -0.1583), about one CPU-minute; left for the calibration step, which reworks hold.
 - dac_dc with KLU: the same time (26 s for two samples either way).
 
-**After.** The clean-clone .ci/run is in the README: its wall and CPU time and each bench's
-CPU-minutes, polled from /proc by doc/ci_time.py.
+- pattern with a largest step of 15 ps: step_err_pct 1.5755 → 1.5252 % at tt and
+  0.3453 → 0.2866 % at ff, over a tenth of code_step's margin (0.042 %), for about 20% of
+  pattern's time (build/p15_CORNER).
+- drv_tran with a largest step of 15 ps: figures within 0.7 ps, but no time saved against
+  10 ps (101 s against 102 s at tt): its steps are set by its error control.
+- agree over periods 5 to 13, one whole pattern of codes at 116508: model_agreement's worst
+  figure 0.0240 → 0.0009 %, over a tenth of its margin (0.0176 %), because a mean over a
+  whole pattern cancels the edge errors that the row should see; 5 to 14 would save about one
+  CPU-minute. Both computed from agree_edges.csv of the clean-clone run.
+
+**After.** The clean-clone .ci/run of a889026 (empty HOME, 8 cores, nothing else running):
+exit 0, 29.4 minutes of wall time, 187.8 CPU-minutes of user time and 1.3 of system time
+(/usr/bin/time), down from 264; the README gives the table by bench from doc/ci_time.py. Over
+the 180 CPU-minutes by 4%, so ci_time stays in signoff/pending. The new benches cost what the
+savings bought: edge_code 20.6 CPU-minutes, agree's per-edge figure nothing extra, drv_tran on
+the extracted core 7.3 in place of about 5.5, `make run` 4.7. TWO_CORE_NOTE

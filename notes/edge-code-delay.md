@@ -45,7 +45,7 @@ the time but moves that figure by 5.6 ps. At ss, cross_step_err_ps reads 78.97 p
 the VAR length's 84 ps error at ss (signoff/pending, var_length), and it does not come from
 this bench. A run takes 380 to 397 s of user time on a loaded machine (load 7 to 8).
 
-**Fix.** None here: this task changes no circuit. The runs point to V_REF's level at the
+**Fix.** None here: issue 13 changes no circuit. The runs point to V_REF's level at the
 crossing, which must not depend on when in the cycle the crossing comes. Either V_REF
 recovers from the reset's kick long before the earliest crossing (a lower source impedance
 or a buffer), or the comparator's INN side takes less charge when CAP is reset and ramps.
