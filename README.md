@@ -152,7 +152,7 @@ doc/ci_time.py (the run's table; processes shorter than a second are missed, so 
 | comp_offset (20 samples), comp_noise, logic_reset, the sc_core faults | | 0.9 | 0.5% |
 
 The run before this step took 264 CPU-minutes; notes/ci-time.md gives each saving and the
-figures it moved, and the settings refused. TWO_CORE_RESULT
+figures it moved, and the settings refused. A two-core machine was not tried on this run; at its CPU time it would need about 95 minutes of the 120 that CI allows.
 
 ## Two commands
 

@@ -83,4 +83,4 @@ exit 0, 29.4 minutes of wall time, 187.8 CPU-minutes of user time and 1.3 of sys
 (/usr/bin/time), down from 264; the README gives the table by bench from doc/ci_time.py. Over
 the 180 CPU-minutes by 4%, so ci_time stays in signoff/pending. The new benches cost what the
 savings bought: edge_code 20.6 CPU-minutes, agree's per-edge figure nothing extra, drv_tran on
-the extracted core 7.3 in place of about 5.5, `make run` 4.7. TWO_CORE_NOTE
+the extracted core 7.3 in place of about 5.5, `make run` 4.7. A two-core machine was not tried on this run.
