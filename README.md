@@ -14,17 +14,17 @@ A SystemVerilog sequencer (phase accumulator, pipelined MASH 1-1, four-state con
 runs in ngspice through Verilator and d_cosim. All analog devices are sg13_lv transistors,
 cap_cmim and rppd, hand-written SPICE, at 1.08 to 1.32 V and -20 to 85 C.
 
-This is step 4 of the plan (doc/design.md describes the design): CI cut from 264 to 188 CPU-
-minutes (the budget is 180, see CI time below), `make run` from a fresh clone, and rows for
-three edge errors that no row bounded before: the comparator's delay against the code on
+This is step 4 of the plan (doc/design.md describes the design): CI cut from 264 to 188
+CPU-minutes (the budget is 180, see CI time below), `make run` from a fresh clone, and rows
+for three edge errors that no row bounded before: the comparator's delay against the code on
 sc_top (edge_code), the model's agreement edge by edge (agree), and the driver's bench on its
 true load (drv_tran). Every binding row of the specification is met at the three corners, on
 the extracted core or on the model. The two new rows are missed and stand in signoff/pending
 with their figures: the delay from the crossing to OUTL spreads by about 30 ps over the codes,
 because V_REF at the crossing moves with the crossing's time in the cycle, and the model's
 edges sit up to 49 ps from the transistors' at slow. The worst cycles that no test word
-visits, (L, p) = (3, 0) and (4, 63), still lose their edges at slow (notes/window-slow-
-corner.md, five attempts); the calibration of x is the next step.
+visits, (L, p) = (3, 0) and (4, 63), still lose their edges at slow
+(notes/window-slow-corner.md, five attempts); the calibration of x is the next step.
 
 ## Block diagram
 
