@@ -1,7 +1,7 @@
 # stile-clock real-number model: build, spectrum tests, whole-range sweep. Outputs go to ../build.
 #   make -C model            the model, built by Verilator (--binary --timing): build/model/model_run;
-#                            the same model in Icarus gives the same pulses to the last digit, fifty
-#                            times slower (notes/ci-time.md)
+#                            Icarus gave the same pulses byte for byte on the words compared, about
+#                            fifty times slower (notes/ci-time.md)
 #   make -C model test       the spectrum code's own tests (tests/cases)
 #   make -C model sweep      the model at typical over the range (signoff runs model/sweep.py, which
 #                            characterises the blocks at tt_1v20_27c), table doc/model_sweep.csv
@@ -16,8 +16,8 @@ VERILATOR ?= verilator
 
 all: $(BUILD)/model_run
 
-# the model's delays are run-time reals, never zero in use: ZERODLY keeps Verilator's exact
-# scheduling of a zero delay
+# ZERODLY only warns that the model's run-time delays might be zero; left as it is, Verilator
+# keeps the scheduling that handles a zero delay
 $(BUILD)/model_run: $(MODEL) $(RTL) $(ROOT)/model/Makefile
 	rm -rf $(BUILD)/model_run_obj
 	mkdir -p $(BUILD)

@@ -3,9 +3,10 @@
 at the corner and mismatch sample that signoff sets, worst over words from 175 to 185 MHz.
 
 The block runs (model/characterise.py) give the model its parameters; the model
-(build/model/model_run, built by Verilator) runs each word from EN; the spectrum (model/spectrum.py) is taken of
-the whole OUT waveform, rising and falling edges both, over RECORD output periods after the
-first SKIP, under a Blackman-Harris window, from DC to twice the carrier.
+(build/model/model_run, built by Verilator) runs each word from EN; the spectrum
+(model/spectrum.py) is taken of the whole OUT waveform, rising and falling edges both, over
+RECORD output periods after the first SKIP, under a Blackman-Harris window, from DC to twice
+the carrier.
 Prints spur_dbc (worst over the words), and writes spurs.csv (each word) in SIGNOFF_DIR.
 A lost edge in the model makes that word's spur 0 dBc.
 """
