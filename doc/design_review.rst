@@ -141,7 +141,7 @@ minor (a bench or document is wrong).
      - CI time
      - major
      - synth with KLU, steps of at most 15 ps and 48 cycles; pattern and var_len from the start count's settled operating point, pattern's mismatch samples through the first worst loop only; powerdown over 50 ns (notes/synth-ci-time.md). Issue 13: synth's window 12 to 35 over 38 cycles, 20 ps steps and xtrtol; the driver fault aimed at spur_nominal; the model by Verilator; agree over 12 periods; var_len at 4 ps and drv_tran at 10 ps steps; KLU in the other transients (notes/ci-time.md)
-     - 29.4 minutes and 187.8 CPU-minutes of user time on 8 cores, against 35 and 180 (pending ci_time; the README's table by bench) (the issue 13 CI run)
+     - 29.4 minutes and 187.8 CPU-minutes of user time on 8 cores, against 35 and 180 (pending ci_time; the README's table by bench); on two cores 77.8 minutes and 151.4 CPU-minutes (the issue 13 CI run)
    * - T8
      - `make run` ended in a make error at words with nonzero MASH bits
      - minor

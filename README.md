@@ -152,8 +152,12 @@ doc/ci_time.py (the run's table; processes shorter than a second are missed, so 
 | comp_offset (20 samples), comp_noise, logic_reset, the sc_core faults | | 0.9 | 0.5% |
 
 The run before this step took 264 CPU-minutes; notes/ci-time.md gives each saving and the
-figures it moved, and the settings refused. A two-core machine was not tried on this run; at
-its CPU time it would need about 95 minutes of the 120 that CI allows.
+figures it moved, and the settings refused. The same tests on two cores of this machine
+(`taskset -c 0,1 bash .ci/run` on a clean clone of d9b0e25, which differs from a889026 in
+documents only, empty HOME) exited 0 with the same verdicts in 77.8 minutes of wall time and
+151.4 CPU-minutes of user time: a two-core machine ends well within CI's 120 minutes. The same
+work reads 36 CPU-minutes more when eight runs share the machine, so the 8-core figure is the
+one that stands against the budget.
 
 ## Two commands
 
