@@ -80,12 +80,13 @@ agree judge, which keep their own steps.
 
 **After.** The clean-clone .ci/run of a889026 (empty HOME, 8 cores, nothing else running):
 exit 0, 29.4 minutes of wall time, 187.8 CPU-minutes of user time and 1.3 of system time
-(/usr/bin/time), down from 264; the README gives the table by bench from doc/ci_time.py. Over
-the 180 CPU-minutes by 4%, so ci_time stays in signoff/pending. The new benches cost what the
-savings bought: edge_code 20.6 CPU-minutes, agree's per-edge figure nothing extra, drv_tran on
-the extracted core 7.3 in place of about 5.5, `make run` 4.7. On two cores of this machine (`taskset -c 0,1 bash .ci/run`, a clean clone of
+(/usr/bin/time), down from 264; the README gives the table by bench from doc/ci_time.py. What
+this issue adds costs part of the savings: edge_code 20.6 CPU-minutes, `make run` 4.7, and
+drv_tran on the extracted core 7.3 for three corners (116 s a run on the old load,
+notes/drv-tran-load.md). On 8 cores the budget is missed by 4%, so ci_time stays in
+signoff/pending. On two cores of this machine (`taskset -c 0,1 bash .ci/run`, a clean clone of
 d9b0e25, which differs from a889026 in documents only, empty HOME): exit 0, the same verdicts,
-77.8 minutes of wall time, 151.4 CPU-minutes of user time. The same work costs about 24%
-more CPU time when eight runs share the machine (synth 50.4 against 39.8 CPU-minutes,
-model_spur 28.5 against 21.9), so the budget is missed on 8 cores and met on 2; the 8-core
-figure stands in signoff/pending.
+77.8 minutes of wall time, 151.4 CPU-minutes of user time. The same work costs about 24% more
+CPU time when eight runs share the machine (synth 50.4 against 39.8 CPU-minutes, model_spur
+28.5 against 21.9), so the budget is met on two cores and missed on eight; the 8-core figure
+stands in signoff/pending.
