@@ -175,14 +175,30 @@ echo "OUT rising edges after the last cycle, power-down: $&nafter"
 * group lines in the fourth cycle (k = 0): each line's 50% crossing after the clock edge
 * that opens the var state (t_r) and after the one that closes it (t_f); a group's off
 * time t + t_f - t_r takes the mean of its s and sb crossings
+* a failed measure keeps its old value: each starts at -1, and a line that does not switch
+* in the cycle ends the run
+let to_s = -1
+let tc_s = -1
 meas tran to_s when v(clk)=$&vh rise=1 td=25.7n
 meas tran tc_s when v(clk)=$&vh rise=1 td=26.95n
+if to_s < 25.7e-9 or tc_s < 26.95e-9
+ echo "drv_tran: no clock edge for the fourth cycle's var state"
+ quit 1
+end
 let offmax = 0
 let offmin = 1
+let rs0_s = -1
+let rsb0_s = -1
+let fs0_s = -1
+let fsb0_s = -1
 meas tran rs0_s when v(s0)=$&vh fall=1 td=$&to_s
 meas tran rsb0_s when v(sb0)=$&vh rise=1 td=$&to_s
 meas tran fs0_s when v(s0)=$&vh rise=1 td=$&tc_s
 meas tran fsb0_s when v(sb0)=$&vh fall=1 td=$&tc_s
+if rs0_s < to_s or rsb0_s < to_s or fs0_s < tc_s or fsb0_s < tc_s or fs0_s > tc_s + 1.25e-9
+ echo "drv_tran: a line of group 0 does not switch in the fourth cycle"
+ quit 1
+end
 let x = (rs0_s-to_s)*1e12
 echo "s0_tr_ps = $&x"
 let x = (rsb0_s-to_s)*1e12
@@ -200,10 +216,18 @@ end
 if off < offmin
  let offmin = off
 end
+let rs1_s = -1
+let rsb1_s = -1
+let fs1_s = -1
+let fsb1_s = -1
 meas tran rs1_s when v(s1)=$&vh fall=1 td=$&to_s
 meas tran rsb1_s when v(sb1)=$&vh rise=1 td=$&to_s
 meas tran fs1_s when v(s1)=$&vh rise=1 td=$&tc_s
 meas tran fsb1_s when v(sb1)=$&vh fall=1 td=$&tc_s
+if rs1_s < to_s or rsb1_s < to_s or fs1_s < tc_s or fsb1_s < tc_s or fs1_s > tc_s + 1.25e-9
+ echo "drv_tran: a line of group 1 does not switch in the fourth cycle"
+ quit 1
+end
 let x = (rs1_s-to_s)*1e12
 echo "s1_tr_ps = $&x"
 let x = (rsb1_s-to_s)*1e12
@@ -221,10 +245,18 @@ end
 if off < offmin
  let offmin = off
 end
+let rs2_s = -1
+let rsb2_s = -1
+let fs2_s = -1
+let fsb2_s = -1
 meas tran rs2_s when v(s2)=$&vh fall=1 td=$&to_s
 meas tran rsb2_s when v(sb2)=$&vh rise=1 td=$&to_s
 meas tran fs2_s when v(s2)=$&vh rise=1 td=$&tc_s
 meas tran fsb2_s when v(sb2)=$&vh fall=1 td=$&tc_s
+if rs2_s < to_s or rsb2_s < to_s or fs2_s < tc_s or fsb2_s < tc_s or fs2_s > tc_s + 1.25e-9
+ echo "drv_tran: a line of group 2 does not switch in the fourth cycle"
+ quit 1
+end
 let x = (rs2_s-to_s)*1e12
 echo "s2_tr_ps = $&x"
 let x = (rsb2_s-to_s)*1e12
@@ -242,10 +274,18 @@ end
 if off < offmin
  let offmin = off
 end
+let rs3_s = -1
+let rsb3_s = -1
+let fs3_s = -1
+let fsb3_s = -1
 meas tran rs3_s when v(s3)=$&vh fall=1 td=$&to_s
 meas tran rsb3_s when v(sb3)=$&vh rise=1 td=$&to_s
 meas tran fs3_s when v(s3)=$&vh rise=1 td=$&tc_s
 meas tran fsb3_s when v(sb3)=$&vh fall=1 td=$&tc_s
+if rs3_s < to_s or rsb3_s < to_s or fs3_s < tc_s or fsb3_s < tc_s or fs3_s > tc_s + 1.25e-9
+ echo "drv_tran: a line of group 3 does not switch in the fourth cycle"
+ quit 1
+end
 let x = (rs3_s-to_s)*1e12
 echo "s3_tr_ps = $&x"
 let x = (rsb3_s-to_s)*1e12
@@ -263,10 +303,18 @@ end
 if off < offmin
  let offmin = off
 end
+let rs4_s = -1
+let rsb4_s = -1
+let fs4_s = -1
+let fsb4_s = -1
 meas tran rs4_s when v(s4)=$&vh fall=1 td=$&to_s
 meas tran rsb4_s when v(sb4)=$&vh rise=1 td=$&to_s
 meas tran fs4_s when v(s4)=$&vh rise=1 td=$&tc_s
 meas tran fsb4_s when v(sb4)=$&vh fall=1 td=$&tc_s
+if rs4_s < to_s or rsb4_s < to_s or fs4_s < tc_s or fsb4_s < tc_s or fs4_s > tc_s + 1.25e-9
+ echo "drv_tran: a line of group 4 does not switch in the fourth cycle"
+ quit 1
+end
 let x = (rs4_s-to_s)*1e12
 echo "s4_tr_ps = $&x"
 let x = (rsb4_s-to_s)*1e12
@@ -284,10 +332,18 @@ end
 if off < offmin
  let offmin = off
 end
+let rs5_s = -1
+let rsb5_s = -1
+let fs5_s = -1
+let fsb5_s = -1
 meas tran rs5_s when v(s5)=$&vh fall=1 td=$&to_s
 meas tran rsb5_s when v(sb5)=$&vh rise=1 td=$&to_s
 meas tran fs5_s when v(s5)=$&vh rise=1 td=$&tc_s
 meas tran fsb5_s when v(sb5)=$&vh fall=1 td=$&tc_s
+if rs5_s < to_s or rsb5_s < to_s or fs5_s < tc_s or fsb5_s < tc_s or fs5_s > tc_s + 1.25e-9
+ echo "drv_tran: a line of group 5 does not switch in the fourth cycle"
+ quit 1
+end
 let x = (rs5_s-to_s)*1e12
 echo "s5_tr_ps = $&x"
 let x = (rsb5_s-to_s)*1e12
@@ -305,10 +361,18 @@ end
 if off < offmin
  let offmin = off
 end
+let rs6_s = -1
+let rsb6_s = -1
+let fs6_s = -1
+let fsb6_s = -1
 meas tran rs6_s when v(s6)=$&vh fall=1 td=$&to_s
 meas tran rsb6_s when v(sb6)=$&vh rise=1 td=$&to_s
 meas tran fs6_s when v(s6)=$&vh rise=1 td=$&tc_s
 meas tran fsb6_s when v(sb6)=$&vh fall=1 td=$&tc_s
+if rs6_s < to_s or rsb6_s < to_s or fs6_s < tc_s or fsb6_s < tc_s or fs6_s > tc_s + 1.25e-9
+ echo "drv_tran: a line of group 6 does not switch in the fourth cycle"
+ quit 1
+end
 let x = (rs6_s-to_s)*1e12
 echo "s6_tr_ps = $&x"
 let x = (rsb6_s-to_s)*1e12
