@@ -53,10 +53,11 @@ visits, (L, p) = (3, 0) and (4, 63), still lose their edges at slow
 ## Results
 
 From the clean-clone CI run of commit a889026 (`bash .ci/run` with an empty HOME, 8 cores; the
-commits after it change documents and notes only): `signoff run` of signoff/stile_clock.toml
-and signoff/sc_core.toml, the core extracted, the other blocks schematic, the model where the
-row says so. "met" and "missed" are signoff's verdicts. The datasheet (doc/datasheet.md) gives
-every figure by corner.
+commits after it change documents, notes and comments, and add to drv_tran a check that ends a
+run whose group line does not switch, which left its figures unchanged at tt): `signoff run`
+of signoff/stile_clock.toml and signoff/sc_core.toml, the core extracted, the other blocks
+schematic, the model where the row says so. "met" and "missed" are signoff's verdicts. The
+datasheet (doc/datasheet.md) gives every figure by corner.
 
 | row | limit | result | where (worst) | source | status |
 |---|---|---|---|---|---|
