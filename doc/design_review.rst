@@ -5,7 +5,7 @@ Every finding of the reviews held so far, with its severity, the fix or the reas
 and the test or run that covers it with its latest result. The reviews are the review of the
 plan (D1 to D4, R1 to R5, B1 to B3, the stile-clock design review), its second review (S1 to
 S5), the review of the first circuit (T1 to T8), the review of the second step's plan (F1 to
-F5), the review of the circuit as built (E1 to E3, N1) and the review of the third step's
+F5), the review of the circuit as built (E1 to E3, N1, N2) and the review of the third step's
 plan (C1 to C5, for the calibration of x, not built yet). "CI run" is the clean-clone run of
 .ci/run on commit 1ff844a; "the run" is the `signoff run` of signoff/stile_clock.toml and
 signoff/sc_core.toml on commit 7032f5a (sc_core extracted, the other blocks schematic, the
@@ -192,6 +192,11 @@ minor (a bench or document is wrong).
      - major
      - every target that simulates depends on the one build target (`make`); .ci/run runs `make run` in a clean clone of its commit
      - `make run` in a clean clone with nothing built: exit 0, every row met or not applying at word 116508 (fout_err_ppm 17.67) (the issue 13 CI run)
+   * - N2
+     - documents called slow MOS hot working, the code-hold latency five cycles
+     - minor
+     - corrected: worst cycles lose edges at slow, cold and hot; latency counted as logic_tb counts
+     - none: no CI bench runs the whole circuit at ss_1v08_85c
    * - C1
      - a failed calibration trial leaves every group on CAP and reads a false pass
      - major

@@ -1,7 +1,8 @@
 # stile-clock
 
 stile-clock is a fractional clock synthesizer IP on IHP SG13G2. It takes an 800 MHz state
-clock and gives any output clock from 160 to 200 MHz,
+clock and gives any output clock from 160 to 200 MHz (at the slow corner words near 200 MHz
+lose edges, see Open items in the datasheet),
 
     f_out = 800 MHz / M,   M = 4 + W / 2^18,
 

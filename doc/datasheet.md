@@ -1,7 +1,8 @@
 # stile-clock datasheet
 
 stile-clock is a fractional clock synthesizer IP for IHP SG13G2. From an 800 MHz state clock it
-makes any output clock from 160 to 200 MHz,
+makes any output clock from 160 to 200 MHz (at the slow corner words near 200 MHz lose
+edges, see Open items),
 
     f_out = 800 MHz / M,   M = 4 + W / 2^18,   W = 0 .. 262143,
 
@@ -125,11 +126,11 @@ sequencer from any state (logic_reset).
 
 **Code-hold.** With HOLD high the accumulator is bypassed: K = KH, p = 63 - KH in every
 cycle, so OUT runs at 200 MHz with its edges at the code KH. HOLD and KH pass two flops, and
-KH is taken only when two samples agree. Entry, exit and a KH change take effect within five
-output cycles (logic_tb). The accumulator is held at {63 - KH, 12'b0} with the MASH cleared,
-so leaving hold continues from the held phase. On any such jump the cycle's length is 4 if
-p_next >= p - 1 and 5 otherwise, so that no period is shorter than 4T - T/64 = 4.98 ns in any
-change of mode.
+KH is taken only when two samples agree. Entry, exit and a KH change take effect by the fifth
+cycle after the first one that opens a whole state after the pins change (logic_tb). The
+accumulator is held at {63 - KH, 12'b0} with the MASH cleared, so leaving hold continues from
+the held phase. On any such jump the cycle's length is 4 if p_next >= p - 1 and 5 otherwise,
+so that no period is shorter than 4T - T/64 = 4.98 ns in any change of mode.
 
 ## Spur and the model
 
@@ -178,10 +179,13 @@ cell area on a die of 109,843 um2 at 35% core utilisation (build/flow of the run
 
 signoff/pending lists every figure not met, with its reason; the main ones are these.
 
-- At ss_1v08_m20c the worst cycles lose their edges: the first (3, 0) after the lead-in in
-  the pattern bench, and every (4, 63) cycle of code-hold at KH = 0. The test words keep
-  every edge at every corner. The crossing and the comparator's delay (0.77 ns at ss against
-  the 0.40 ns budget) come after the half-state reset starts (five attempts recorded).
+- At the slow corner, cold (ss_1v08_m20c) and hot (slow MOS, 1.08 V, 85 C), the worst
+  cycles lose their edges, so words near 200 MHz whose phase reaches them and code-hold with
+  KH near 0 make no edge in those cycles. At ss_1v08_m20c the benches show it in the first
+  (3, 0) after the lead-in in the pattern bench and in every (4, 63) cycle of code-hold at
+  KH = 0. The test words keep every edge at the three corners. The crossing and the
+  comparator's delay (0.77 ns at ss against the 0.40 ns budget) come after the half-state
+  reset starts (five attempts recorded).
 - The VAR length is 13 to 83 ps off T, and the common sources of the steering pairs swing
   204 to 243 mV against 50 mV.
 - The current with the code changing every cycle is 0.659 mA against the own 0.6 mA budget.

@@ -58,9 +58,9 @@ VAR ends at the switches, so x ≥ 63·T/64 + 0.25 ns = 1.48 ns and
 With a fixed V_REF, x = 7·R·C/64 spans about 1.57 ns at fast to 2.27 ns at slow (rppd and
 cmim each ±10%), and t_on + t_d grows from about 0.6 ns at fast to 1.15 ns at slow, so Λ
 runs from about 2.2 to 3.45 ns: no single V_REF keeps both bounds at every corner
-(notes/window-slow-corner.md, five attempts). The test words keep their edges at every
-corner; the worst cycles, which only words above about 198 MHz and code-hold with KH near 0
-visit, lose theirs at slow. Section 7 gives the fix, a calibration of x against the clock.
+(notes/window-slow-corner.md, five attempts). The test words keep their edges at the three
+corners; the worst cycles, which words near 200 MHz and code-hold with KH near 0 visit, lose
+theirs at slow, cold and hot. Section 7 gives the fix, a calibration of x against the clock.
 
 ## 2. The sequencer
 

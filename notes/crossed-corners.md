@@ -54,5 +54,8 @@ disable ends whole, notes/drv-out-pulse.md), and at this corner the operating po
 set: OUT can give one pulse of up to about 7 ns after power-up while the IP is still disabled.
 Mended in the rerun above. (The 6.58 ns low time of that run paired the wrong edges.)
 
-**Not run at the crossings.** synth and pattern (whole-circuit transients): the slow corner is
-not closed at the locked corners yet (notes/window-slow-corner.md).
+**The whole circuit at the crossings.** Every block's own bench works at the four crossings;
+at slow MOS hot (ss_1v08_85c) the whole circuit's worst cycles (3, 0) and (4, 63) lose their
+edges, as at ss_1v08_m20c. The cause is the one listed for ss_1v08_m20c: x = 7·R·C/64 from a
+fixed V_REF against the slow transistors' delays (notes/window-slow-corner.md, five attempts
+recorded). `make crossed` runs the block benches only.
