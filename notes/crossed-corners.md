@@ -56,6 +56,7 @@ Mended in the rerun above. (The 6.58 ns low time of that run paired the wrong ed
 
 **The whole circuit at the crossings.** Every block's own bench works at the four crossings;
 at slow MOS hot (ss_1v08_85c) the whole circuit's worst cycles (3, 0) and (4, 63) lose their
-edges, as at ss_1v08_m20c. The cause is the one listed for ss_1v08_m20c: x = 7·R·C/64 from a
+edges, as at ss_1v08_m20c (issue 19, from runs of sc_top and of the whole synthesizer that no
+bench here makes). The cause is the one listed for ss_1v08_m20c: x = 7·R·C/64 from a
 fixed V_REF against the slow transistors' delays (notes/window-slow-corner.md, five attempts
 recorded). `make crossed` runs the block benches only.
